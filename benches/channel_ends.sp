@@ -1,0 +1,76 @@
+ARCIF channel ends: large tone at codes 0 and 12 against the ideal quantizer
+* ============================================================================
+* channel_ends.sp  --  whole channel at manual codes 0 and 12
+* ============================================================================
+.include $ROOT/spice/arcif_core.spice
+
+.param fin=6.098e6 fclk=62e6 gain_code=0
+.param apeak={0.4/10**(gain_code/10)}
+.param tsettle=0.55u tstop={tsettle+76/fclk}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+VDDA  vdda 0 {vdd}
+VDDD  vddd 0 {vddd}
+
+* ----------------------------------------------------------------------------
+* Tone through 50 Ohm a side
+* ----------------------------------------------------------------------------
+VSP   srcp cm  sin(0 {apeak/2} {fin} 0 0 25)
+VSN   cm   srcn sin(0 {apeak/2} {fin} 0 0 25)
+VCM   cm   0    0.8
+RSP   srcp inp  50
+RSN   srcn inn  50
+
+* ----------------------------------------------------------------------------
+* Clock and controls
+* ----------------------------------------------------------------------------
+VCK   ckd 0 pulse(0 {vddd} 2n 150p 150p {0.5/fclk-150p} {1/fclk})
+RCK   ckd clk 50
+VRS   rsd 0 pwl(0 0 40n 0 40.2n {vddd})
+RRS   rsd rst_n 1k
+RPD   pd    0    1k
+RM1   mode1 vddd 1k
+RM0   mode0 0    1k
+VG3   g3d 0 {vddd*(floor(gain_code/8)-2*floor(gain_code/16))}
+VG2   g2d 0 {vddd*(floor(gain_code/4)-2*floor(gain_code/8))}
+VG1   g1d 0 {vddd*(floor(gain_code/2)-2*floor(gain_code/4))}
+VG0   g0d 0 {vddd*(gain_code-2*floor(gain_code/2))}
+RG3   g3d gset3 1k
+RG2   g2d gset2 1k
+RG1   g1d gset1 1k
+RG0   g0d gset0 1k
+
+* ----------------------------------------------------------------------------
+* Macro and output loads
+* ----------------------------------------------------------------------------
+XDUT  vdda vddd 0 inp inn clk pd rst_n mode0 mode1 gset0 gset1 gset2 gset3
++     code0 code1 code2 code3 gain0 gain1 gain2 gain3 valid arcif_core
+CL0   code0 0 10f
+CL1   code1 0 10f
+CL2   code2 0 10f
+CL3   code3 0 10f
+CLG0  gain0 0 10f
+CLG1  gain1 0 10f
+CLG2  gain2 0 10f
+CLG3  gain3 0 10f
+CLV   valid 0 10f
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save clk srcp srcn code0 code1 code2 code3
+tran 50p {tstop} 0 0.5n
+linearize
+let vsrc = v(srcp) - v(srcn)
+wrdata channel_c0.dat clk vsrc code0 code1 code2 code3
+alterparam gain_code=12
+reset
+tran 50p {tstop} 0 0.5n
+linearize
+let vsrc = v(srcp) - v(srcn)
+wrdata channel_c12.dat clk vsrc code0 code1 code2 code3
+.endc
+.end

@@ -1,0 +1,108 @@
+* ============================================================================
+* arcif_core.spice  --  ARCIF macro top level
+* ============================================================================
+* Wire loads here are estimates for the unplaced blocks; a block that is drawn
+* brings its own extracted capacitance and loses its estimate.
+
+.subckt arcif_core VDDA VDDD VSS INP INN CLK PD RST_N MODE0 MODE1
++ GSET0 GSET1 GSET2 GSET3 CODE0 CODE1 CODE2 CODE3 GAIN0 GAIN1 GAIN2 GAIN3 VALID
+
+* ----------------------------------------------------------------------------
+* Power-down and clock gate
+* ----------------------------------------------------------------------------
+* The clock is gated at the pin, on VDDD, so a clock left running in
+* power-down toggles nothing on VDDA.
+XCKG   PD   CLK  VSS VSS VDDD VDDD CLKG  sky130_fd_sc_hd__and2b_1
+XCKL   CLKG VSS  VDDA VDDD VDDA CLKL      sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
+XCKB   CLKL VSS  VSS VDDA VDDA CLKC      sky130_fd_sc_hd__clkbuf_8
+XPDL   PD   VSS  VDDA VDDD VDDA PDA       sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+
+* ----------------------------------------------------------------------------
+* Switch-gate level shifters
+* ----------------------------------------------------------------------------
+XLS10  S1_0D  VSS  VDDA VDDD VDDA S1_0   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLS11  S1_1D  VSS  VDDA VDDD VDDA S1_1   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLS12  S1_2D  VSS  VDDA VDDD VDDA S1_2   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLS13  S1_3D  VSS  VDDA VDDD VDDA S1_3   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLS14  S1_4D  VSS  VDDA VDDD VDDA S1_4   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLS15  S1_5D  VSS  VDDA VDDD VDDA S1_5   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLS20  S2_0D  VSS  VDDA VDDD VDDA S2_0   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLS21  S2_1D  VSS  VDDA VDDD VDDA S2_1   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLS22  S2_2D  VSS  VDDA VDDD VDDA S2_2   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLS23  S2_3D  VSS  VDDA VDDD VDDA S2_3   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLS24  S2_4D  VSS  VDDA VDDD VDDA S2_4   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLS25  S2_5D  VSS  VDDA VDDD VDDA S2_5   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLD0   DAC0D  VSS  VDDA VDDD VDDA DAC0   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLD1   DAC1D  VSS  VDDA VDDD VDDA DAC1   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLD2   DAC2D  VSS  VDDA VDDD VDDA DAC2   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLD3   DAC3D  VSS  VDDA VDDD VDDA DAC3   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLD4   DAC4D  VSS  VDDA VDDD VDDA DAC4   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XLD5   DAC5D  VSS  VDDA VDDD VDDA DAC5   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+
+* ----------------------------------------------------------------------------
+* Analog blocks
+* ----------------------------------------------------------------------------
+XBIAS  VDDA VSS PDA IGM1 IGM2 IGM3 IGM4 IREF arcif_bias
+XVGA   VDDA VSS PDA INP INN OUTP OUTN VCM IGM1 IGM2 IGM3
++      S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S2_0 S2_1 S2_2 S2_3 S2_4 S2_5
++      DAC0 DAC1 DAC2 DAC3 DAC4 DAC5 arcif_vga
+XFLASH VDDA VSS PDA CLKC OUTP OUTN VCM IREF IGM4
++      T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 arcif_flash
+
+* ----------------------------------------------------------------------------
+* AGC
+* ----------------------------------------------------------------------------
+XAGC   VDDD VSS CLK RST_N PD MODE0 MODE1 GSET0 GSET1 GSET2 GSET3
++      T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++      CODE0 CODE1 CODE2 CODE3 GAIN0 GAIN1 GAIN2 GAIN3 VALID
++      S1_0D S1_1D S1_2D S1_3D S1_4D S1_5D S2_0D S2_1D S2_2D S2_3D S2_4D S2_5D
++      DAC0D DAC1D DAC2D DAC3D DAC4D DAC5D arcif_agc
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* VGA to array and along the array, about 350 um of metal 2 a side
+CWOP   OUTP  VSS  60f
+CWON   OUTN  VSS  60f
+* comparator clock spine
+CWCK   CLKC  VSS  80f
+CWPD   PDA   VSS  30f
+CWVC   VCM   VSS  20f
+CWIR   IREF  VSS  20f
+CWI4   IGM4  VSS  20f
+* decision lines to the AGC
+CWT1   T1    VSS  15f
+CWT2   T2    VSS  15f
+CWT3   T3    VSS  15f
+CWT4   T4    VSS  15f
+CWT5   T5    VSS  15f
+CWT6   T6    VSS  15f
+CWT7   T7    VSS  15f
+CWT8   T8    VSS  15f
+CWT9   T9    VSS  15f
+CWT10  T10   VSS  15f
+CWT11  T11   VSS  15f
+CWT12  T12   VSS  15f
+CWT13  T13   VSS  15f
+CWT14  T14   VSS  15f
+CWT15  T15   VSS  15f
+* switch-gate lines
+CWS10  S1_0     VSS  10f
+CWS11  S1_1     VSS  10f
+CWS12  S1_2     VSS  10f
+CWS13  S1_3     VSS  10f
+CWS14  S1_4     VSS  10f
+CWS15  S1_5     VSS  10f
+CWS20  S2_0     VSS  10f
+CWS21  S2_1     VSS  10f
+CWS22  S2_2     VSS  10f
+CWS23  S2_3     VSS  10f
+CWS24  S2_4     VSS  10f
+CWS25  S2_5     VSS  10f
+CWDAC0  DAC0     VSS  10f
+CWDAC1  DAC1     VSS  10f
+CWDAC2  DAC2     VSS  10f
+CWDAC3  DAC3     VSS  10f
+CWDAC4  DAC4     VSS  10f
+CWDAC5  DAC5     VSS  10f
+.ends arcif_core
