@@ -9,7 +9,8 @@ from .records import read_columns
 from .sampling import bits_to_codes, edges, sample
 
 CODE_BITS = ("code0", "code1", "code2", "code3")
-LONGEST_DELAY = 20e-9
+# The comparators may decide up to half a period after the rising edge.
+DELAY_WINDOW = (-8e-9, 20e-9)
 
 
 def sampled_codes(record, level):
@@ -31,7 +32,7 @@ def compare(path, gain_code, cycles, level):
         raise ValueError(f"{path} holds {len(codes)} samples, fewer than {cycles}")
     instants, codes = instants[-cycles:], codes[-cycles:]
     gain = 10 ** (2 * gain_code / 20)
-    delay, ideal = fit_delay(instants, codes, record["time"], 1e3 * record["vsrc"], gain, LONGEST_DELAY)
+    delay, ideal = fit_delay(instants, codes, record["time"], 1e3 * record["vsrc"], gain, DELAY_WINDOW)
     exact, worst = agreement(codes, ideal)
     return {"exact_pct": exact, "max_code_error": worst, "delay_ns": delay * 1e9,
             "codes_seen": len(np.unique(codes))}

@@ -16,21 +16,23 @@ def agreement(codes, reference):
     return 100.0 * np.mean(error == 0), int(error.max())
 
 
-def fit_delay(instants, codes, time, source_mv, gain, longest, step=10e-12):
-    """The delay from source to comparator decision that makes the ideal
-    quantizer of gain x source agree best with the codes: most exact codes
-    first, then the smallest summed error. Returns (delay, ideal codes)."""
+def fit_delay(instants, codes, time, source_mv, gain, window, step=10e-12):
+    """The delay from source to comparator decision, searched over the window
+    (shortest, longest), that makes the ideal quantizer of gain x source agree
+    best with the codes: most exact codes first, then the smallest summed
+    error. Returns (delay, ideal codes)."""
     instants = np.asarray(instants, float)
-    if instants[0] - longest < time[0]:
-        raise ValueError("the source record does not reach back over the longest delay")
-    delays = np.arange(0.0, longest + step / 2, step)
-    scores = []
-    for delay in delays:
-        error = np.abs(np.asarray(codes) - quantize(gain * np.interp(instants - delay, time, source_mv)))
-        scores.append((np.count_nonzero(error == 0), -int(error.sum())))
+    shortest, longest = window
+    if instants[0] - longest < time[0] or instants[-1] - shortest > time[-1]:
+        raise ValueError("the source record does not cover the delay window")
+    delays = np.arange(shortest, longest + step / 2, step)
+    moments = instants[None, :] - delays[:, None]
+    ideal = quantize(gain * np.interp(moments.ravel(), time, source_mv)).reshape(moments.shape)
+    error = np.abs(np.asarray(codes)[None, :] - ideal)
+    exact, summed = np.count_nonzero(error == 0, axis=1), error.sum(axis=1)
     # the middle of the best plateau, not its first point
-    best = [delay for delay, score in zip(delays, scores) if score == max(scores)]
-    delay = best[len(best) // 2]
+    best = np.nonzero((exact == exact.max()) & (summed == summed[exact == exact.max()].min()))[0]
+    delay = delays[best[len(best) // 2]]
     return delay, quantize(gain * np.interp(instants - delay, time, source_mv))
 
 

@@ -53,16 +53,19 @@ CLG2  gain2 0 10f
 CLG3  gain3 0 10f
 CLV   valid 0 10f
 
+.csparam tsettle={tsettle} tstop={tstop} supply_a={vdd} supply_d={vddd}
+
 .control
 set num_threads=1
 save clk srcp srcn code0 code1 code2 code3 i(VDDA) i(VDDD)
-tran 50p {tstop} 0 0.5n
-meas tran idda avg i(VDDA) from={tsettle} to={tstop}
-meas tran iddd avg i(VDDD) from={tsettle} to={tstop}
-let power_vdda = -1e3*idda*{vdd}
-let power_vddd = -1e3*iddd*{vddd}
+tran 50p $&tstop 0 0.5n
+meas tran idda avg i(VDDA) from=$&tsettle to=$&tstop
+meas tran iddd avg i(VDDD) from=$&tsettle to=$&tstop
+let power_vdda = -1e3*idda*supply_a
+let power_vddd = -1e3*iddd*supply_d
 let power = power_vdda + power_vddd
-print power_vdda power_vddd
+echo "power_vdda_mw = $&power_vdda"
+echo "power_vddd_mw = $&power_vddd"
 echo "power_mw = $&power"
 linearize clk srcp srcn code0 code1 code2 code3
 let vsrc = v(srcp) - v(srcn)

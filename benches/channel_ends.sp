@@ -57,18 +57,20 @@ CLG2  gain2 0 10f
 CLG3  gain3 0 10f
 CLV   valid 0 10f
 
+.csparam tstop={tstop}
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save clk srcp srcn code0 code1 code2 code3
-tran 50p {tstop} 0 0.5n
+tran 50p $&tstop 0 0.5n
 linearize
 let vsrc = v(srcp) - v(srcn)
 wrdata channel_c0.dat clk vsrc code0 code1 code2 code3
 alterparam gain_code=12
 reset
-tran 50p {tstop} 0 0.5n
+tran 50p $&tstop 0 0.5n
 linearize
 let vsrc = v(srcp) - v(srcn)
 wrdata channel_c12.dat clk vsrc code0 code1 code2 code3

@@ -42,21 +42,23 @@ CLG2  gain2 0 10f
 CLG3  gain3 0 10f
 CLV   valid 0 10f
 
+.csparam tstop={tstop} tstart={tstop-tavg}
+
 .control
 set num_threads=1
 save i(VDDA) i(VDDD)
-tran 1n {tstop} 0 5n
-meas tran ia avg i(VDDA) from={tstop-tavg} to={tstop}
-meas tran id avg i(VDDD) from={tstop-tavg} to={tstop}
+tran 1n $&tstop 0 5n
+meas tran ia avg i(VDDA) from=$&tstart to=$&tstop
+meas tran id avg i(VDDD) from=$&tstart to=$&tstop
 let idd = -1e6*ia
 let iddd = -1e6*id
 echo "idd_ua = $&idd"
 echo "iddd_ua = $&iddd"
 alterparam ckon=1
 reset
-tran 1n {tstop} 0 0.5n
-meas tran ia avg i(VDDA) from={tstop-tavg} to={tstop}
-meas tran id avg i(VDDD) from={tstop-tavg} to={tstop}
+tran 1n $&tstop 0 0.5n
+meas tran ia avg i(VDDA) from=$&tstart to=$&tstop
+meas tran id avg i(VDDD) from=$&tstart to=$&tstop
 let idd = -1e6*ia
 let iddd = -1e6*id
 echo "idd_clk_ua = $&idd"

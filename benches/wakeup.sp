@@ -64,22 +64,24 @@ CLG2  gain2 0 10f
 CLG3  gain3 0 10f
 CLV   valid 0 10f
 
+.csparam tstop={tstop}
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save clk pd valid code0 code1 code2 code3 gain0 gain1 gain2 gain3
-tran 50p {tstop} 0 0.5n
+tran 50p $&tstop 0 0.5n
 linearize
 wrdata reference.dat clk pd valid code0 code1 code2 code3 gain0 gain1 gain2 gain3
 alterparam pden=1
 reset
-tran 50p {tstop} 0 0.5n
+tran 50p $&tstop 0 0.5n
 linearize
 wrdata clock_running.dat clk pd valid code0 code1 code2 code3 gain0 gain1 gain2 gain3
 alterparam stopen=1
 reset
-tran 50p {tstop} 0 0.5n
+tran 50p $&tstop 0 0.5n
 linearize
 wrdata clock_stopped.dat clk pd valid code0 code1 code2 code3 gain0 gain1 gain2 gain3
 .endc

@@ -191,14 +191,13 @@ module arcif_agc (
 
     logic [3:0] gain_new;
 
+    // A manual code is taken during blanking too; only the loop waits.
     always_comb begin
         gain_new = gain_q;
-        if (!frozen) begin
-            if (is_manual)
-                gain_new = gset_clamped;
-            else if (is_auto && was_auto && !back_to_acq && step_now)
-                gain_new = 4'(gain_next_wide);
-        end
+        if (is_manual && !pd_flag)
+            gain_new = gset_clamped;
+        else if (!frozen && is_auto && was_auto && !back_to_acq && step_now)
+            gain_new = 4'(gain_next_wide);
     end
 
     always_ff @(negedge clk or negedge rst_sync_n)

@@ -4,6 +4,8 @@
 * Wire loads here are estimates for the unplaced blocks; a block that is drawn
 * brings its own extracted capacitance and loses its estimate.
 
+.include arcif_agc.spice
+
 .subckt arcif_core VDDA VDDD VSS INP INN CLK PD RST_N MODE0 MODE1
 + GSET0 GSET1 GSET2 GSET3 CODE0 CODE1 CODE2 CODE3 GAIN0 GAIN1 GAIN2 GAIN3 VALID
 

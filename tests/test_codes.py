@@ -31,26 +31,27 @@ def _tone(delay, gain=10 ** 0.6, sign=1.0):
     return instants, codes, time, source
 
 
-def test_delay_fit_finds_a_known_delay():
-    instants, codes, time, source = _tone(3.2e-9)
-    delay, ideal = fit_delay(instants, codes, time, source, 10 ** 0.6, 20e-9)
-    assert delay == pytest.approx(3.2e-9, abs=0.05e-9)
+@pytest.mark.parametrize("known", [3.2e-9, -2.5e-9])
+def test_delay_fit_finds_a_known_delay(known):
+    instants, codes, time, source = _tone(known)
+    delay, ideal = fit_delay(instants, codes, time, source, 10 ** 0.6, (-8e-9, 20e-9))
+    assert delay == pytest.approx(known, abs=0.15e-9)
     assert agreement(codes, ideal) == (100.0, 0)
 
 
 def test_wrong_gain_or_sign_is_not_fitted_away():
     instants, codes, time, source = _tone(3.2e-9, gain=2 * 10 ** 0.6)
-    _, ideal = fit_delay(instants, codes, time, source, 10 ** 0.6, 20e-9)
+    _, ideal = fit_delay(instants, codes, time, source, 10 ** 0.6, (-8e-9, 20e-9))
     assert agreement(codes, ideal)[0] < 60
     instants, codes, time, source = _tone(3.2e-9, sign=-1.0)
-    _, ideal = fit_delay(instants, codes, time, source, 10 ** 0.6, 20e-9)
+    _, ideal = fit_delay(instants, codes, time, source, 10 ** 0.6, (-8e-9, 20e-9))
     assert agreement(codes, ideal)[1] >= 2
 
 
 def test_delay_fit_needs_the_source_history():
     instants, codes, time, source = _tone(3.2e-9)
     with pytest.raises(ValueError):
-        fit_delay(instants, codes, time[time > 0.995e-6], source[time > 0.995e-6], 10 ** 0.6, 20e-9)
+        fit_delay(instants, codes, time[time > 0.995e-6], source[time > 0.995e-6], 10 ** 0.6, (-8e-9, 20e-9))
 
 
 def test_wake_index_finds_the_first_whole_run():

@@ -1,0 +1,49 @@
+# ============================================================================
+# Makefile  --  ARCIF build, tests and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+BUILD   := build
+AGC_SO  := $(BUILD)/agc/arcif_agc.so
+RTL     := rtl/arcif_agc.sv rtl/arcif_agc_cosim.sv
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all agc lint test channel signoff clean
+
+all: agc
+
+# ----------------------------------------------------------------------------
+# AGC for d_cosim
+# ----------------------------------------------------------------------------
+# vlnggen names its output after the first .v file and sees none among .sv
+# sources, so the library is renamed here.
+agc: $(AGC_SO)
+
+$(AGC_SO): $(RTL)
+	rm -rf $(BUILD)/agc && mkdir -p $(BUILD)/agc
+	cd $(BUILD)/agc && ngspice vlnggen -- --top-module arcif_agc_cosim \
+		$(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
+	test -f $(BUILD)/agc/.so || { tail -20 $(BUILD)/agc/vlnggen.log; exit 1; }
+	mv $(BUILD)/agc/.so $@
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+lint:
+	verilator --lint-only -Wall --top-module arcif_agc_cosim $(RTL)
+
+test: lint
+	$(PYTHON) -m pytest -q tests
+
+# ----------------------------------------------------------------------------
+# Simulation and sign-off
+# ----------------------------------------------------------------------------
+channel: agc
+	signoff sim signoff/arcif.toml channel --corner tt
+
+signoff: agc
+	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf $(BUILD)
