@@ -5,7 +5,10 @@
 // stable; gain and DAC codes therefore change half a period before the next
 // evaluation starts.
 
-module arcif_agc (
+module arcif_agc #(
+    parameter int OFFSET_WINDOW = 1024,
+    parameter int OFFSET_LIMIT  = 256     // a mean code error of 0.125 codes
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        pd,
@@ -32,8 +35,6 @@ module arcif_agc (
     localparam int BURST_WINDOW   = 64;
     localparam int BURST_HITS     = 30;    // over two windows
     localparam int QUIET_SAMPLES  = 768;
-    localparam int OFFSET_WINDOW  = 1024;
-    localparam int OFFSET_LIMIT   = 256;   // a mean code error of 0.125 codes
 
     typedef enum logic [1:0] {MODE_AUTO = 2'b00, MODE_HOLD = 2'b01, MODE_MANUAL = 2'b10, MODE_HOLD2 = 2'b11} mode_t;
 

@@ -4,12 +4,18 @@
 // ngspice's d_cosim reorders the ports that vlnggen finds, so the AGC is seen
 // through one bus each way. Bit order is listed in spice/arcif_agc.spice.
 
-module arcif_agc_cosim (
+module arcif_agc_cosim #(
+    parameter int OFFSET_WINDOW = 1024,
+    parameter int OFFSET_LIMIT  = 256
+) (
     input  logic [23:0] din,
     output logic [26:0] dout
 );
 
-    arcif_agc agc (
+    arcif_agc #(
+        .OFFSET_WINDOW (OFFSET_WINDOW),
+        .OFFSET_LIMIT  (OFFSET_LIMIT)
+    ) agc (
         .clk   (din[0]),
         .rst_n (din[1]),
         .pd    (din[2]),
