@@ -1,0 +1,210 @@
+==========================
+ARCIF design review record
+==========================
+
+1. Scope
+========
+
+The architecture was reviewed before circuit work by reviewers who had no part in it. Each fault
+they could show is kept below with its failing case, its severity, the fix taken into the design and
+the test or run that covers it. A second reading of the plan added the cases R23 to R25. The last
+column says whether that test exists in the project now; "pending" rows stand in signoff/pending.
+
+2. Findings
+===========
+
+The table lists every finding in the order it was raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - Two equal 60 MHz stages cascade to 38.6 MHz, below the 40 MHz row at 24 dB.
+     - high
+     - Stage 2 alone is the dominant pole (about 2.7 kOhm into the array); stage 1 is designed for
+       150 MHz at ss_hot.
+     - vga_bandwidth at every corner; vga_ac prints pole1_mhz and pole2_mhz
+     - yes (schematic load; extracted array pending)
+   * - R2
+     - 3.5 x 5 mV of offset plus fixed errors exceeds 20 mV, and the outer comparators move every
+       target through the measured span.
+     - high
+     - 3.5 mV offset sigma per comparator, tap decoupling, statistical budget.
+     - threshold_error over 30 samples
+     - yes (schematic; extracted pending)
+   * - R3
+     - Hit counts of a 4 MHz wide input sampled at 62 MHz are correlated, so fixed-window rules
+       move the gain at the target level.
+     - high
+     - Acquisition on the 0.7995 sigma count with sized steps, sequential tracking, band-limited
+       noise in the model.
+     - agc_rms, agc_bench
+     - pending (model and logic bench)
+   * - R4
+     - The AGC counted through power-down and walked the gain and DAC; blanking ended before the
+       bias settled.
+     - high
+     - Asynchronous PD flag, every counter and stepper held to the end of a 32-cycle blanking,
+       interrupted window discarded.
+     - wakeup (clock running, gain compared); agc_bench case
+     - wakeup yes; agc_bench pending
+   * - R5
+     - Tails from the reference current leave 1/gm untracked, so code 12 gives 21.6 to 22.5 dB at
+       ff_hot.
+     - medium
+     - Constant-gm tails mirrored from the beta multiplier.
+     - vga_gain_code0, vga_gain_code12 at every corner; agc_rms
+     - yes; agc_rms pending
+   * - R6
+     - The 1.5 dB rms budget had no margin.
+     - medium
+     - 0.3 dB span, 0.3 dB step, 0.6 dB regulation, 0.3 dB margin.
+     - agc_rms, gain_step, span_reference_error
+     - gain_step and span yes; agc_rms pending
+   * - R7
+     - A DAC code set at one stage-1 gain is wrong by the gain ratio after a stage-1 step.
+     - medium
+     - The AGC rescales the DAC code by the stage-1 gain ratio on every stage-1 step, and
+       saturates it.
+     - agc_bench case with an offset and a 20 dB step
+     - pending (RTL has the rescale)
+   * - R8
+     - Tail sinks enter triode at ss_cold on the outer codes.
+     - medium
+     - Headroom budget at ss_cold and ss_hot, low-Vdsat sinks, lvt stage 2.
+     - vga_compression at every corner
+     - yes
+   * - R9
+     - A ramp threshold search costs 17 CPU-hours; the model needs thresholds at every corner.
+     - medium
+     - Bisection in about 100 cycles; nominal thresholds at every corner.
+     - thresholds bench; CI wall time in the README
+     - yes
+   * - R10
+     - A step that arrives while tracking is followed one code per window.
+     - high
+     - Return to acquisition on more than 30 outer hits in two 64-sample windows or 768 samples
+       without one.
+     - agc_rms with steps after lock; agc_bench
+     - pending (RTL has the rules)
+   * - R11
+     - With the clock stopped a sampled PD is never seen, so no blanking follows.
+     - high
+     - PD sets a flag asynchronously, released on the clock into blanking.
+     - wakeup with the clock stopped; agc_bench case
+     - wakeup yes; agc_bench pending
+   * - R12
+     - Stage-1 NMOS switches at the native source level are as large as the degeneration; VDDD
+       gate drive changes the gain.
+     - medium
+     - lvt switches or tail steering in stage 1, switch gates from VDDA-side level shifters.
+     - gain_step, gain_step_mixed_supply at every corner
+     - yes
+   * - R13
+     - A constant-current ZTC point drifts 0.64 dB under the beta multiplier's current.
+     - medium
+     - V_Z device sized for zero drift under its own current.
+     - span_reference_error at every corner
+     - yes
+   * - R14
+     - A two-code step down from code 1 wraps; GSET above 12, MODE 11 and asynchronous buses are
+       undefined; auto starts from an undefined state.
+     - medium
+     - Signed saturating gain arithmetic, GSET clamp, MODE 11 as hold, synchronised buses, entry
+       to auto from the gain in use.
+     - agc_bench
+     - pending (RTL has the fixes)
+   * - R15
+     - A clock buffer ahead of the PD gate draws 5.6 uA in power-down with the clock running.
+     - low
+     - PD gates CLK at the pin on VDDD, ahead of the level shifter and buffer.
+     - powerdown_current_clock_running
+     - yes
+   * - R16
+     - Kickback with a shared tail scales every threshold, which the fraction-based row cannot see.
+     - high
+     - Per-pair tails, tap decoupling, array driven through the VGA output resistance, absolute span
+       held to 0.3 dB.
+     - threshold_span at every corner; agc_rms
+     - threshold_span yes; agc_rms pending
+   * - R17
+     - A native pair at L = 0.5 um runs out of headroom at ss_hot on the outer codes.
+     - high
+     - Native pair at L near 0.9 um.
+     - channel_code0, channel_code12 at every corner; vga_gain rows
+     - yes
+   * - R18
+     - 3 to 4% compression at the outer threshold costs 6 to 7% of exact codes.
+     - medium
+     - Compression held to 1%; the model carries the measured compression.
+     - vga_compression; channel_typical; model_exact
+     - model_exact pending
+   * - R19
+     - Buying comparator offset with latch area breaks the power row.
+     - high
+     - Integration gain with a small latch.
+     - threshold_error and active_power; offset_sigma_mv and flash_power_mw printed
+     - yes
+   * - R20
+     - Kickback swings undecoupled taps; large tap capacitors break the wake-up.
+     - high
+     - Isolation inside the comparator, ladder near 100 uA, tap RC under 25 ns.
+     - threshold_error, threshold_span, wakeup
+     - yes
+   * - R21
+     - CI exceeds 120 minutes on two cores.
+     - medium
+     - Bisection thresholds, coarse maximum steps, short fault benches.
+     - CI wall time printed by .ci/run and recorded in the README
+     - 8 cores yes; 2 cores not measured
+   * - R22
+     - A +-31 mV DAC covers 2 to 4 sigma of the stage-1 offset and no upstream offset.
+     - low
+     - About +-50 mV at the stage-1 output with an LSB of at most 1.5 mV.
+     - offset_dac_range, offset_dac_lsb; VGA offset sigma as a make target
+     - rows yes; make target pending
+   * - R23
+     - With the signal pair and the reference pair each on its own current-source tail, the outer
+       comparators see 360 mV on each pair and steer both tails fully, so a 1% tail mismatch
+       decides them.
+     - high
+     - Each pair takes one signal gate and one reference gate (INP with REFP, INN with REFN), and
+       the ladder midpoint is servoed to the VGA output common mode.
+     - threshold_error over 30 samples; thresholds bench at every corner
+     - yes
+   * - R24
+     - A reversed offset DAC, or opposite code polarity in the RTL, passes every row because the
+       channel runs in manual gain with the offset loop frozen.
+     - high
+     - The VGA bench measures the DAC sign and step at every corner and holds the sign as a row;
+       the model takes both.
+     - offset_dac_sign, offset_dac_lsb; a d_cosim tracking run with a planted offset
+     - sign row yes; tracking run pending
+   * - R25
+     - A loop that reaches its code late still passes the block-averaged rms figure.
+     - medium
+     - The agc_rms run also fails if the gain in use at any sample from 2048 on is more than 2 dB
+       from the gain that gives 150 mV.
+     - agc_rms
+     - pending (model)
+
+3. Lesser findings
+==================
+
+The lesser findings were taken into the design as follows.
+
+- Inverters isolate the NAND SR latch from the StrongARM outputs (comparator netlist).
+- No native device sits in a power-down current path (powerdown bench).
+- The offset DAC saturates and is held during acquisition (RTL; agc_bench pending).
+- The wake-up time is taken at the first sample of the 16-sample run (arcif/codes.py, tested).
+- The start-up's static current is printed at every corner, with a 10 ms ramp
+  (startup_static_current, bias_slow_ramp_startup).
+- The CW lock point comes from the model (pending).
+- The channel benches run in manual gain with the offset loop frozen (channel, channel_ends).
