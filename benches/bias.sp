@@ -1,16 +1,191 @@
-bias probe
-vdd vdda 0 {vdd}
-vpd pd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
-xb vdda 0 pd i1 i2 i3 i4 ir arcif_bias
-vm1 i1 0 0.7
-vm2 i2 0 0.7
-vm3 i3 0 0.7
-vm4 i4 0 0.7
-vmr ir 0 0.7
+arcif_bias testbench
+* ==============================================================================
+* bias.sp
+* Start-up, ramps, span loop and currents of arcif_bias
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Power-down release
+* ------------------------------------------------------------------------------
+* Held in power-down from the operating point, released at 3 us with a 1 ns
+* edge through 1 kOhm
+VDDA  vdda   0      {vdd}
+VPD   pdsrc  0      pwl(0 {vdd} 3u {vdd} 3.001u 0)
+RPD   pdsrc  pd     1k
+XA    vdda   0      pd     a1     a2     a3     a4     ar     arcif_bias
+
+* Consumer diodes, each behind a current probe
+VA1   a1     la1    0
+VA2   a2     la2    0
+VA3   a3     la3    0
+VA4   a4     la4    0
+VAR   ar     lar    0
+XLA1  la1    la1    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLA2  la2    la2    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLA3  la3    la3    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLA4  la4    la4    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLAR  lar    lar    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Supply ramps, PD low
+* ------------------------------------------------------------------------------
+VDDB  vddb   0      pwl(0 0 20u {vdd})
+XB    vddb   0      0      b1     b2     b3     b4     br     arcif_bias
+VB1   b1     lb1    0
+VB2   b2     lb2    0
+VB3   b3     lb3    0
+VB4   b4     lb4    0
+VBR   br     lbr    0
+XLB1  lb1    lb1    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLB2  lb2    lb2    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLB3  lb3    lb3    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLB4  lb4    lb4    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLBR  lbr    lbr    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+VDDC  vddc   0      pwl(0 0 10m {vdd})
+XC    vddc   0      0      c1     c2     c3     c4     cr     arcif_bias
+VC1   c1     lc1    0
+VC2   c2     lc2    0
+VC3   c3     lc3    0
+VC4   c4     lc4    0
+VCR   cr     lcr    0
+XLC1  lc1    lc1    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLC2  lc2    lc2    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLC3  lc3    lc3    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLC4  lc4    lc4    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLCR  lcr    lcr    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Span loop, running from the operating point
+* ------------------------------------------------------------------------------
+VDDL  vddl   0      {vdd}
+XD    vddl   0      0      d1     d2     d3     d4     dr     arcif_bias
+XLD1  d1     d1     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLD2  d2     d2     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLD3  d3     d3     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLD4  d4     d4     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLDR  dr     dr     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Middlebrook injection at the VR end of the sense unit. A current across the
+* unit is a series voltage of that current times its resistance.
+IVINJ xd.vr  xd.vs  dc 0 ac 1
+IIINJ 0      xd.vr  dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Ladder replica
+* ------------------------------------------------------------------------------
+* One span resistor unit, 3.6 kOhm like the flash ladder, measured at 100 uA
+ILAD  0      lt     100u
+XRL   lt     0      0      sky130_fd_pr__res_high_po w=1.41 l=14.41
+
 .control
 set num_threads=1
-tran 1n 2u
-meas tran igm avg i(vm1) from=1.5u to=2u
-meas tran iref avg i(vmr) from=1.5u to=2u
+save v(vdda) i(VDDA) v(pd) i(VA1) i(VA2) i(VA3) i(VA4) i(VAR) v(lt)
+save @m.xa.xms2.msky130_fd_pr__pfet_01v8[id] @m.xa.xmkc.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(VB1) i(VB2) i(VB3) i(VB4) i(VBR) i(VC1) i(VC2) i(VC3) i(VC4) i(VCR)
+save v(xd.vr) v(xd.vs)
+
+* ------------------------------------------------------------------------------
+* Power-down and release
+* ------------------------------------------------------------------------------
+tran 1n 5u 0 0.5n
+
+let istart = abs(@m.xa.xms2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xa.xmkc.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran idd_pd   avg i(VDDA) from=2u   to=2.95u
+meas tran st_pd    avg istart  from=2u   to=2.95u
+meas tran idd_run  avg i(VDDA) from=4.5u to=5u
+meas tran st_run   avg istart  from=4.5u to=5u
+meas tran i1       avg i(VA1)  from=4.5u to=5u
+meas tran i2       avg i(VA2)  from=4.5u to=5u
+meas tran i3       avg i(VA3)  from=4.5u to=5u
+meas tran i4       avg i(VA4)  from=4.5u to=5u
+meas tran ir       avg i(VAR)  from=4.5u to=5u
+meas tran vlad     avg v(lt)   from=4.5u to=5u
+let half = v(vdda)[0] / 2
+meas tran t_pd     when v(pd)=$&half fall=1
+
+* Last time each output sits outside 2% of its settled value
+let late1 = vecmax(time * (abs(i(VA1) / i1 - 1) gt 0.02))
+let late2 = vecmax(time * (abs(i(VA2) / i2 - 1) gt 0.02))
+let late3 = vecmax(time * (abs(i(VA3) / i3 - 1) gt 0.02))
+let late4 = vecmax(time * (abs(i(VA4) / i4 - 1) gt 0.02))
+let later = vecmax(time * (abs(i(VAR) / ir - 1) gt 0.02))
+let latest = max(max(max(late1, late2), max(late3, late4)), later)
+let startup_ns = (latest - t_pd) * 1e9
+
+let igm_ua = (i1 + i2 + i3 + i4) / 4 * 1e6
+let iref_ua = ir * 1e6
+let idd_ua = -idd_run * 1e6
+let idd_pd_ua = -idd_pd * 1e6
+let startup_static_ua = st_run * 1e6
+let startup_static_pd_ua = st_pd * 1e6
+let r_ladder = vlad / 100u
+let span_mv = 10 * ir * r_ladder * 1e3
+let span_error_db = 20 * log10(span_mv / 360.1)
+print startup_ns igm_ua iref_ua idd_ua idd_pd_ua startup_static_ua startup_static_pd_ua
+print span_mv span_error_db
+
+* Settled reference values for the ramp ratios
+let ref1 = i1
+let ref2 = i2
+let ref3 = i3
+let ref4 = i4
+let refr = ir
+set ref1 = "$&ref1"
+set ref2 = "$&ref2"
+set ref3 = "$&ref3"
+set ref4 = "$&ref4"
+set refr = "$&refr"
+set rlad = "$&r_ladder"
+
+* ------------------------------------------------------------------------------
+* Supply ramp of 20 us
+* ------------------------------------------------------------------------------
+tran 5n 25u 0 5n
+
+meas tran j1 avg i(VB1) from=23u to=25u
+meas tran j2 avg i(VB2) from=23u to=25u
+meas tran j3 avg i(VB3) from=23u to=25u
+meas tran j4 avg i(VB4) from=23u to=25u
+meas tran jr avg i(VBR) from=23u to=25u
+let ramp_ratio = min(min(min(j1 / $ref1, j2 / $ref2), min(j3 / $ref3, j4 / $ref4)), jr / $refr)
+print ramp_ratio
+
+* ------------------------------------------------------------------------------
+* Supply ramp of 10 ms
+* ------------------------------------------------------------------------------
+* A coarse step is enough here because only the settled current is judged.
+tran 1u 10.005m 0 2u
+
+meas tran k1 avg i(VC1) from=10.003m to=10.005m
+meas tran k2 avg i(VC2) from=10.003m to=10.005m
+meas tran k3 avg i(VC3) from=10.003m to=10.005m
+meas tran k4 avg i(VC4) from=10.003m to=10.005m
+meas tran kr avg i(VCR) from=10.003m to=10.005m
+let ramp10ms_ratio = min(min(min(k1 / $ref1, k2 / $ref2), min(k3 / $ref3, k4 / $ref4)), kr / $refr)
+print ramp10ms_ratio
+
+* ------------------------------------------------------------------------------
+* Span loop gain
+* ------------------------------------------------------------------------------
+* Two runs at one operating point: voltage injection, then current injection
+ac dec 40 1k 1g
+let vr_vinj = v(xd.vr)
+set vinj_plot = $curplot
+alter @IVINJ[acmag]=0
+alter @IIINJ[acmag]=1
+ac dec 40 1k 1g
+
+let tv = -{$vinj_plot}.vr_vinj / ({$vinj_plot}.vr_vinj + $rlad)
+let ix = (v(xd.vr) - v(xd.vs)) / $rlad
+let ti = (1 - ix) / ix
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_ugf find loop_deg at=ugf
+let pm_deg = 180 + phase_ugf
+let ugf_mhz = ugf / 1e6
+print pm_deg ugf_mhz
 .endc
 .end
