@@ -60,11 +60,13 @@ XLCR  lcr    lcr    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.1
 * ------------------------------------------------------------------------------
 VDDL  vddl   0      {vdd}
 XD    vddl   0      0      d1     d2     d3     d4     dr     arcif_bias
-XLD1  d1     d1     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD2  d2     d2     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD3  d3     d3     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD4  d4     d4     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLDR  dr     dr     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Output compliance, swept from 0.3 V to VDDA - 0.6 V
+VSD1  d1     0      0.7
+VSDR  dr     0      0.7
 
 * Middlebrook injection at the VR end of the sense unit. A current across the
 * unit is a series voltage of that current times its resistance.
@@ -83,7 +85,7 @@ set num_threads=1
 save v(vdda) i(VDDA) v(pd) i(VA1) i(VA2) i(VA3) i(VA4) i(VAR) v(lt)
 save @m.xa.xms2.msky130_fd_pr__pfet_01v8[id] @m.xa.xmkc.msky130_fd_pr__pfet_01v8_lvt[id]
 save i(VB1) i(VB2) i(VB3) i(VB4) i(VBR) i(VC1) i(VC2) i(VC3) i(VC4) i(VCR)
-save v(xd.vr) v(xd.vs)
+save v(xd.vr) v(xd.vs) i(VSD1) i(VSDR)
 
 * ------------------------------------------------------------------------------
 * Power-down and release
@@ -113,6 +115,12 @@ let later = vecmax(time * (abs(i(VAR) / ir - 1) gt 0.02))
 let latest = max(max(max(late1, late2), max(late3, late4)), later)
 let startup_ns = (latest - t_pd) * 1e9
 
+* A bias that never starts settles at leakage, so it is given the whole window
+let started = (i1 gt 1u) * (ir gt 2u)
+let startup_ns = started * startup_ns + (1 - started) * 2000
+let startup_igm_ns = (max(max(late1, late2), max(late3, late4)) - t_pd) * 1e9
+let startup_iref_ns = (later - t_pd) * 1e9
+
 let igm_ua = (i1 + i2 + i3 + i4) / 4 * 1e6
 let iref_ua = ir * 1e6
 let idd_ua = -idd_run * 1e6
@@ -122,7 +130,7 @@ let startup_static_pd_ua = st_pd * 1e6
 let r_ladder = vlad / 100u
 let span_mv = 10 * ir * r_ladder * 1e3
 let span_error_db = 20 * log10(span_mv / 360.1)
-print startup_ns igm_ua iref_ua idd_ua idd_pd_ua startup_static_ua startup_static_pd_ua
+print startup_ns startup_igm_ns startup_iref_ns igm_ua iref_ua idd_ua idd_pd_ua startup_static_ua startup_static_pd_ua
 print span_mv span_error_db
 
 * Settled reference values for the ramp ratios
@@ -137,6 +145,8 @@ set ref3 = "$&ref3"
 set ref4 = "$&ref4"
 set refr = "$&refr"
 set rlad = "$&r_ladder"
+let top = v(vdda)[0] - 0.6
+set top = "$&top"
 
 * ------------------------------------------------------------------------------
 * Supply ramp of 20 us
@@ -187,5 +197,15 @@ meas ac phase_ugf find loop_deg at=ugf
 let pm_deg = 180 + phase_ugf
 let ugf_mhz = ugf / 1e6
 print pm_deg ugf_mhz
+
+* ------------------------------------------------------------------------------
+* Output compliance
+* ------------------------------------------------------------------------------
+dc VSD1 0.3 $top 0.02
+let igm_compliance_pct = 100 * (vecmax(i(VSD1)) - vecmin(i(VSD1))) / mean(i(VSD1))
+print igm_compliance_pct
+dc VSDR 0.3 $top 0.02
+let iref_compliance_pct = 100 * (vecmax(i(VSDR)) - vecmin(i(VSDR))) / mean(i(VSDR))
+print iref_compliance_pct
 .endc
 .end
