@@ -7,10 +7,10 @@ arcif_bias testbench
 * ------------------------------------------------------------------------------
 * Power-down release
 * ------------------------------------------------------------------------------
-* Held in power-down from the operating point, released at 3 us with a 1 ns
+* Held in power-down from the operating point, released at 1 us with a 1 ns
 * edge through 1 kOhm
 VDDA  vdda   0      {vdd}
-VPD   pdsrc  0      pwl(0 {vdd} 3u {vdd} 3.001u 0)
+VPD   pdsrc  0      pwl(0 {vdd} 1u {vdd} 1.001u 0)
 RPD   pdsrc  pd     1k
 XA    vdda   0      pd     a1     a2     a3     a4     ar     arcif_bias
 
@@ -82,6 +82,10 @@ XRL   lt     0      0      sky130_fd_pr__res_high_po w=1.41 l=14.41
 
 .control
 set num_threads=1
+
+* Trapezoidal integration leaves a slow false drift in the probe currents after
+* the start-up transient, so every run here uses Gear integration.
+option method=gear
 save v(vdda) i(VDDA) v(pd) i(VA1) i(VA2) i(VA3) i(VA4) i(VAR) v(lt)
 save @m.xa.xms2.msky130_fd_pr__pfet_01v8[id] @m.xa.xmkc.msky130_fd_pr__pfet_01v8_lvt[id]
 save i(VB1) i(VB2) i(VB3) i(VB4) i(VBR) i(VC1) i(VC2) i(VC3) i(VC4) i(VCR)
@@ -90,19 +94,19 @@ save v(xd.vr) v(xd.vs) i(VSD1) i(VSDR)
 * ------------------------------------------------------------------------------
 * Power-down and release
 * ------------------------------------------------------------------------------
-tran 1n 5u 0 0.5n
+tran 1n 3u 0 1n
 
 let istart = abs(@m.xa.xms2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xa.xmkc.msky130_fd_pr__pfet_01v8_lvt[id])
-meas tran idd_pd   avg i(VDDA) from=2u   to=2.95u
-meas tran st_pd    avg istart  from=2u   to=2.95u
-meas tran idd_run  avg i(VDDA) from=4.5u to=5u
-meas tran st_run   avg istart  from=4.5u to=5u
-meas tran i1       avg i(VA1)  from=4.5u to=5u
-meas tran i2       avg i(VA2)  from=4.5u to=5u
-meas tran i3       avg i(VA3)  from=4.5u to=5u
-meas tran i4       avg i(VA4)  from=4.5u to=5u
-meas tran ir       avg i(VAR)  from=4.5u to=5u
-meas tran vlad     avg v(lt)   from=4.5u to=5u
+meas tran idd_pd   avg i(VDDA) from=0.5u to=0.95u
+meas tran st_pd    avg istart  from=0.5u to=0.95u
+meas tran idd_run  avg i(VDDA) from=2.5u to=3u
+meas tran st_run   avg istart  from=2.5u to=3u
+meas tran i1       avg i(VA1)  from=2.5u to=3u
+meas tran i2       avg i(VA2)  from=2.5u to=3u
+meas tran i3       avg i(VA3)  from=2.5u to=3u
+meas tran i4       avg i(VA4)  from=2.5u to=3u
+meas tran ir       avg i(VAR)  from=2.5u to=3u
+meas tran vlad     avg v(lt)   from=2.5u to=3u
 let half = v(vdda)[0] / 2
 meas tran t_pd     when v(pd)=$&half fall=1
 
@@ -151,7 +155,7 @@ set top = "$&top"
 * ------------------------------------------------------------------------------
 * Supply ramp of 20 us
 * ------------------------------------------------------------------------------
-tran 5n 25u 0 5n
+tran 10n 25u 0 10n
 
 meas tran j1 avg i(VB1) from=23u to=25u
 meas tran j2 avg i(VB2) from=23u to=25u
@@ -178,7 +182,9 @@ print ramp10ms_ratio
 * ------------------------------------------------------------------------------
 * Span loop gain
 * ------------------------------------------------------------------------------
-* Two runs at one operating point: voltage injection, then current injection
+* Two runs at one operating point, voltage injection and then current
+* injection, combined by Middlebrook's formula. The sense unit is identical to
+* the ladder replica, so rlad is its resistance at this corner.
 ac dec 40 1k 1g
 let vr_vinj = v(xd.vr)
 set vinj_plot = $curplot
