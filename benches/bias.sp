@@ -29,8 +29,12 @@ XLAR  lar    lar    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.1
 * ------------------------------------------------------------------------------
 * Supply ramps, PD low
 * ------------------------------------------------------------------------------
+* After each ramp the same instance is taken through power-down once more, so
+* its ramp current is compared with its own normal start.
 VDDB  vddb   0      pwl(0 0 20u {vdd})
-XB    vddb   0      0      b1     b2     b3     b4     br     arcif_bias
+VPDB  pdbsrc 0      pwl(0 0 25u 0 25.001u {vdd} 27u {vdd} 27.001u 0)
+RPDB  pdbsrc pdb    1k
+XB    vddb   0      pdb    b1     b2     b3     b4     br     arcif_bias
 VB1   b1     lb1    0
 VB2   b2     lb2    0
 VB3   b3     lb3    0
@@ -43,7 +47,9 @@ XLB4  lb4    lb4    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.1
 XLBR  lbr    lbr    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 VDDC  vddc   0      pwl(0 0 10m {vdd})
-XC    vddc   0      0      c1     c2     c3     c4     cr     arcif_bias
+VPDC  pdcsrc 0      pwl(0 0 10.005m 0 10.00501m {vdd} 10.007m {vdd} 10.00701m 0)
+RPDC  pdcsrc pdc    1k
+XC    vddc   0      pdc    c1     c2     c3     c4     cr     arcif_bias
 VC1   c1     lc1    0
 VC2   c2     lc2    0
 VC3   c3     lc3    0
@@ -99,14 +105,14 @@ tran 1n 3u 0 1n
 let istart = abs(@m.xa.xms2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xa.xmkc.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran idd_pd   avg i(VDDA) from=0.5u to=0.95u
 meas tran st_pd    avg istart  from=0.5u to=0.95u
-meas tran idd_run  avg i(VDDA) from=2.5u to=3u
-meas tran st_run   avg istart  from=2.5u to=3u
-meas tran i1       avg i(VA1)  from=2.5u to=3u
-meas tran i2       avg i(VA2)  from=2.5u to=3u
-meas tran i3       avg i(VA3)  from=2.5u to=3u
-meas tran i4       avg i(VA4)  from=2.5u to=3u
-meas tran ir       avg i(VAR)  from=2.5u to=3u
-meas tran vlad     avg v(lt)   from=2.5u to=3u
+meas tran idd_run  avg i(VDDA) from=2.5u to=2.95u
+meas tran st_run   avg istart  from=2.5u to=2.95u
+meas tran i1       avg i(VA1)  from=2.5u to=2.95u
+meas tran i2       avg i(VA2)  from=2.5u to=2.95u
+meas tran i3       avg i(VA3)  from=2.5u to=2.95u
+meas tran i4       avg i(VA4)  from=2.5u to=2.95u
+meas tran ir       avg i(VAR)  from=2.5u to=2.95u
+meas tran vlad     avg v(lt)   from=2.5u to=2.95u
 let half = v(vdda)[0] / 2
 meas tran t_pd     when v(pd)=$&half fall=1
 
@@ -137,17 +143,6 @@ let span_error_db = 20 * log10(span_mv / 360.1)
 print startup_ns startup_igm_ns startup_iref_ns igm_ua iref_ua idd_ua idd_pd_ua startup_static_ua startup_static_pd_ua
 print span_mv span_error_db
 
-* Settled reference values for the ramp ratios
-let ref1 = i1
-let ref2 = i2
-let ref3 = i3
-let ref4 = i4
-let refr = ir
-set ref1 = "$&ref1"
-set ref2 = "$&ref2"
-set ref3 = "$&ref3"
-set ref4 = "$&ref4"
-set refr = "$&refr"
 set rlad = "$&r_ladder"
 let top = v(vdda)[0] - 0.6
 set top = "$&top"
@@ -155,28 +150,39 @@ set top = "$&top"
 * ------------------------------------------------------------------------------
 * Supply ramp of 20 us
 * ------------------------------------------------------------------------------
-tran 10n 25u 0 10n
+tran 10n 31u 0 10n
 
-meas tran j1 avg i(VB1) from=23u to=25u
-meas tran j2 avg i(VB2) from=23u to=25u
-meas tran j3 avg i(VB3) from=23u to=25u
-meas tran j4 avg i(VB4) from=23u to=25u
-meas tran jr avg i(VBR) from=23u to=25u
-let ramp_ratio = min(min(min(j1 / $ref1, j2 / $ref2), min(j3 / $ref3, j4 / $ref4)), jr / $refr)
+meas tran j1 avg i(VB1) from=23u   to=25u
+meas tran j2 avg i(VB2) from=23u   to=25u
+meas tran j3 avg i(VB3) from=23u   to=25u
+meas tran j4 avg i(VB4) from=23u   to=25u
+meas tran jr avg i(VBR) from=23u   to=25u
+meas tran n1 avg i(VB1) from=29.5u to=30.9u
+meas tran n2 avg i(VB2) from=29.5u to=30.9u
+meas tran n3 avg i(VB3) from=29.5u to=30.9u
+meas tran n4 avg i(VB4) from=29.5u to=30.9u
+meas tran nr avg i(VBR) from=29.5u to=30.9u
+let ramp_ratio = min(min(min(j1 / n1, j2 / n2), min(j3 / n3, j4 / n4)), jr / nr)
 print ramp_ratio
 
 * ------------------------------------------------------------------------------
 * Supply ramp of 10 ms
 * ------------------------------------------------------------------------------
-* A coarse step is enough here because only the settled current is judged.
-tran 1u 10.005m 0 2u
+* A coarse step is enough here because only settled currents are judged, so
+* they are read at single instants.
+tran 1u 10.02m 0 2u
 
-meas tran k1 avg i(VC1) from=10.003m to=10.005m
-meas tran k2 avg i(VC2) from=10.003m to=10.005m
-meas tran k3 avg i(VC3) from=10.003m to=10.005m
-meas tran k4 avg i(VC4) from=10.003m to=10.005m
-meas tran kr avg i(VCR) from=10.003m to=10.005m
-let ramp10ms_ratio = min(min(min(k1 / $ref1, k2 / $ref2), min(k3 / $ref3, k4 / $ref4)), kr / $refr)
+meas tran k1 find i(VC1) at=10.004m
+meas tran k2 find i(VC2) at=10.004m
+meas tran k3 find i(VC3) at=10.004m
+meas tran k4 find i(VC4) at=10.004m
+meas tran kr find i(VCR) at=10.004m
+meas tran m1 find i(VC1) at=10.018m
+meas tran m2 find i(VC2) at=10.018m
+meas tran m3 find i(VC3) at=10.018m
+meas tran m4 find i(VC4) at=10.018m
+meas tran mr find i(VCR) at=10.018m
+let ramp10ms_ratio = min(min(min(k1 / m1, k2 / m2), min(k3 / m3, k4 / m4)), kr / mr)
 print ramp10ms_ratio
 
 * ------------------------------------------------------------------------------

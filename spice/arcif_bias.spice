@@ -20,11 +20,11 @@ XSWO  OUT   PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1     l=0.15  ad=0.2
 * ------------------------------------------------------------------------------
 * Beta multiplier
 * ------------------------------------------------------------------------------
-XMP1  VPG   VPG   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2     l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58       $ small gate load keeps the loop fast
-XMP2  VNG   VPG   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2     l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58       $ matches XMP1
-XMN1  VNG   VNG   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ moderate inversion at 4.7 uA
-XMN2  VPG   VNG   NS    VSS   sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4  $ K = 4, so gm of XMN1 is 1/RB
-XRB   NS    VSS   VSS         sky130_fd_pr__res_high_po   w=1.41  l=56.7                                           $ 13.4 kOhm sets 5 uA outputs
+XMP1  VPG   VPG   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=3     l=3     ad=0.87  as=0.87  pd=6.58  ps=6.58       $ small gate load keeps the loop fast
+XMP2  VNG   VPG   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=3     l=3     ad=0.87  as=0.87  pd=6.58  ps=6.58       $ matches XMP1
+XMN1  VNG   VNG   VSS   VSS   sky130_fd_pr__nfet_01v8     w=6     l=1.5   ad=1.74  as=1.74  pd=12.6  ps=12.6       $ moderate inversion at 4.7 uA
+XMN2  VPG   VNG   NS    VSS   sky130_fd_pr__nfet_01v8     w=6     l=1.5   ad=1.74  as=1.74  pd=12.6  ps=12.6  m=4  $ K = 4, so gm of XMN1 is 1/RB
+XRB   NS    VSS   VSS         sky130_fd_pr__res_high_po   w=1.41  l=54.5                                           $ 12.9 kOhm sets 5 uA outputs
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -43,7 +43,7 @@ XMKD  KICK  PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  ad=0.1
 * ------------------------------------------------------------------------------
 * A separate diode drives the output gates, so their capacitance stays outside
 * the positive-feedback loop of the core.
-XMNM  VPO   VNG   VSS   VSS   sky130_fd_pr__nfet_01v8     w=6     l=1     ad=1.74  as=1.74  pd=12.6  ps=12.6       $ 1.5 x XMN1 for a fast VPO
+XMNM  VPO   VNG   VSS   VSS   sky130_fd_pr__nfet_01v8     w=9     l=1.5   ad=2.61  as=2.61  pd=18.6  ps=18.6       $ 1.5 x XMN1 for a fast VPO
 XMPO  VPO   VPO   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=6     l=4     ad=1.74  as=1.74  pd=12.6  ps=12.6       $ 1.5 x output unit
 XO1   IGM1  VPO   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ long L for 0.3 V to VDDA - 0.6 V
 XO2   IGM2  VPO   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ output unit
@@ -58,16 +58,16 @@ XO4   IGM4  VPO   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.1
 * device has zero drift under a constant current. Its width also sets the
 * span at the typical corner.
 XMPZ  VZ    VPO   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58  as=0.58  pd=4.58  ps=4.58       $ half unit, 2.5 uA
-XMZ   VZ    VZ    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.65  l=2     ad=0.189 as=0.189 pd=1.88  ps=1.88       $ W/L = 0.33 for zero drift
+XMZ   VZ    VZ    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.64  l=2     ad=0.186 as=0.186 pd=1.86  ps=1.86       $ W/L = 0.32 for zero drift
 
 * ------------------------------------------------------------------------------
 * Span amplifier
 * ------------------------------------------------------------------------------
-* The split tails keep the degeneration resistor free of bias current, so it
-* lowers gm for slew rate without costing headroom.
-XTA   SA    VNG   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58       $ 2.3 uA tail
-XTB   SB    VNG   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58       $ 2.3 uA tail
-XRD   SA    SB    VSS         sky130_fd_pr__res_high_po   w=0.69  l=200                                            $ 94 kOhm degeneration
+* Source degeneration lowers gm, so the slew rate is high for the unity-gain
+* frequency. A single tail keeps tail mismatch out of the offset.
+XT    ST    VNG   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ 3.2 uA at 0.25 V
+XRDA  SA    ST    VSS         sky130_fd_pr__res_high_po   w=0.69  l=100                                            $ 48 kOhm, 80 mV drop
+XRDB  SB    ST    VSS         sky130_fd_pr__res_high_po   w=0.69  l=100                                            $ matches XRDA
 XIA   DA    VS    SA    VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=1     ad=2.32  as=2.32  pd=16.6  ps=16.6       $ low Vt leaves tail headroom
 XIB   OUT   VZ    SB    VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=1     ad=2.32  as=2.32  pd=16.6  ps=16.6       $ matches XIA
 XLA   DA    DA    VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29  as=0.29  pd=2.58  ps=2.58       $ small mirror pole capacitance
@@ -75,13 +75,13 @@ XLB   OUT   DA    VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.2
 
 * Miller compensation across XMR
 XRZ   OUT   CZ    VSS         sky130_fd_pr__res_high_po   w=1.41  l=100                                            $ 23 kOhm moves the zero left
-XCC   CZ    VR                sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                              $ 98 fF for 65 degrees
+XCC   CZ    VR                sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                              $ 98 fF for 60 degrees or more
 
 * ------------------------------------------------------------------------------
 * Span current
 * ------------------------------------------------------------------------------
-XMR   VR    OUT   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ small gate charge for wake-up
-XMI   IREF  OUT   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ drain near VR, so L = 2 suffices
+XMR   VR    OUT   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ L = 4 halves mirror mismatch
+XMI   IREF  OUT   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ matches XMR
 
 * RR is 23 units of 3.6 kOhm, each equal to the ladder replica, so the head
 * resistance cancels in the span. The sense unit carries no current and gives
