@@ -33,7 +33,7 @@ XRB   NS    VSS   VSS         sky130_fd_pr__res_high_po   w=1.41  l=54.5        
 * the running core has charged KICK through XMKC, which leaves no static
 * path. XMS2 opens both branches in power-down.
 XMS2  SK    PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58       $ standard Vt, off in power-down
-XMS1  VNG   KICK  SK    VDDA  sky130_fd_pr__pfet_01v8     w=2     l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58       $ strong kick, standard Vt for leakage
+XMS1  VNG   KICK  SK    VDDA  sky130_fd_pr__pfet_01v8     w=1     l=1     ad=0.29  as=0.29  pd=2.58  ps=2.58       $ sized for a 2x overshoot at most
 XMKC  KICK  VPG   SK    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ core copy ends the kick
 XCK   KICK  VSS               sky130_fd_pr__cap_mim_m3_1  w=4     l=4                                              $ 32 fF sets kick length
 XMKD  KICK  PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58       $ discharge in power-down
@@ -65,8 +65,8 @@ XMZ   VZ    VZ    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.64  l=2     ad=0.1
 * ------------------------------------------------------------------------------
 * Source degeneration lowers gm, so the slew rate is high for the unity-gain
 * frequency. A single tail keeps tail mismatch out of the offset.
-XT    ST    VNG   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ 3.2 uA at 0.25 V
-XRDA  SA    ST    VSS         sky130_fd_pr__res_high_po   w=0.69  l=100                                            $ 48 kOhm, 80 mV drop
+XT    ST    VNG   VSS   VSS   sky130_fd_pr__nfet_01v8     w=6     l=1     ad=1.74  as=1.74  pd=12.6  ps=12.6       $ 4.9 uA at 0.18 V
+XRDA  SA    ST    VSS         sky130_fd_pr__res_high_po   w=0.69  l=100                                            $ 48 kOhm, 120 mV drop
 XRDB  SB    ST    VSS         sky130_fd_pr__res_high_po   w=0.69  l=100                                            $ matches XRDA
 XIA   DA    VS    SA    VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=1     ad=2.32  as=2.32  pd=16.6  ps=16.6       $ low Vt leaves tail headroom
 XIB   OUT   VZ    SB    VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=1     ad=2.32  as=2.32  pd=16.6  ps=16.6       $ matches XIA
