@@ -188,6 +188,11 @@ print ramp10ms_ratio
 * ------------------------------------------------------------------------------
 * Span loop gain
 * ------------------------------------------------------------------------------
+* The loop instance must sit at its running point, not at zero current
+op
+let loop_iref_ua = i(VSDR) * 1e6
+print loop_iref_ua
+
 * Two runs at one operating point, voltage injection and then current
 * injection, combined by Middlebrook's formula. The sense unit is identical to
 * the ladder replica, so rlad is its resistance at this corner.
