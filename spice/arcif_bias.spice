@@ -33,7 +33,7 @@ XRB   NS    VSS   VSS         sky130_fd_pr__res_high_po   w=1.41  l=54.5        
 * the running core has charged KICK through XMKC, which leaves no static
 * path. XMS2 opens both branches in power-down.
 XMS2  SK    PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58       $ standard Vt, off in power-down
-XMS1  VNG   KICK  SK    VDDA  sky130_fd_pr__pfet_01v8     w=1     l=1     ad=0.29  as=0.29  pd=2.58  ps=2.58       $ sized for a 2x overshoot at most
+XMS1  VNG   KICK  SK    VDDA  sky130_fd_pr__pfet_01v8     w=1     l=1     ad=0.29  as=0.29  pd=2.58  ps=2.58       $ sized for about 2x overshoot
 XMKC  KICK  VPG   SK    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ core copy ends the kick
 XCK   KICK  VSS               sky130_fd_pr__cap_mim_m3_1  w=4     l=4                                              $ 32 fF sets kick length
 XMKD  KICK  PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58       $ discharge in power-down
