@@ -7,3 +7,41 @@ The wake-up bench set manual code 6 and then switched to hold 300 ns after reset
 code 0, because the 32-cycle blanking that follows reset froze the manual gain load as well as the loop.
 The manual code is now taken whenever power-down is not flagged, and only the auto loop waits for
 the end of blanking.
+
+## 2. Slow beta-multiplier start-up
+The core took 200 to 300 ns to start, because about 1 pF of output-mirror gates hung on its own PMOS
+gate inside the positive-feedback loop. A separate 7.5 uA diode (XMNM, XMPO) now drives the output
+mirrors, and the outputs settle in 93 to 105 ns.
+
+## 3. No mirror headroom with standard PMOS
+pfet_01v8 needed 1.2 to 1.3 V of source-gate voltage at 5 uA at ss_cold. Every bias mirror is now
+pfet_01v8_lvt with L of 3 to 4 um.
+
+## 4. Span amplifier slow and under-damped
+With its input pair in weak inversion and a Miller capacitor that swings by about VDDA at wake-up,
+I_REF settled in 240 to 340 ns with 25 to 43 degrees of phase margin. Source degeneration (more slew
+for the same unity-gain frequency), a nulling resistor and smaller span mirrors fixed it.
+
+## 5. Start-up path leakage
+The lvt kick device and its charger leaked about 1 nA at ff_hot. The kick device is now standard Vt
+and the charger's source sits behind the power-down switch; the leakage is at the pA level.
+
+## 6. Start-up kick overshoot
+A 2/0.5 um kick device overshot the bias outputs 5.8 times at ff_hot. A 1/1 um device gives about
+twice the settled current for some 30 ns.
+
+## 7. False slow drift in the bias bench
+Trapezoidal integration left a drift of about 2% in the probe currents over microseconds while every
+node voltage stood still, so startup_ns read 200 ns at ff_hot. The bias bench integrates with Gear.
+
+## 8. Ramp ratios wrong under mismatch
+Each supply-ramp instance was compared with a different instance, so mismatch read as a failed
+start (0.85). Each ramp instance is now compared with its own restart from power-down.
+
+## 9. Measurements lost on the 10 ms ramp
+With a 2 us step the averaging windows held fewer than two points or ended at the stop time. Those
+currents are now read at single instants.
+
+## 10. Span spread under mismatch
+Split tails with degeneration turned tail mismatch into about 8 mV of span-amplifier offset, 0.27 dB
+sigma of span. A single tail, L = 4 um span mirrors and a larger core brought it to about 0.17 dB.
