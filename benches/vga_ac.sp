@@ -83,6 +83,8 @@ Cloadp outp 0 0.8p
 Cloadn outn 0 0.8p
 Cvcm   vcm  0 20f
 
+.save v(outp) v(outn) v(inp) v(inn) v(xdut.out1p) v(xdut.out1n) v(diff) v(vcm) i(vvga)
+
 .control
 set num_threads=1
 

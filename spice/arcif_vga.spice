@@ -25,8 +25,8 @@ Xsink1p src1p IB1 VSS   VSS sky130_fd_pr__nfet_01v8     w=40  l=1   nf=20 ad=11.
 Xsink1n src1n IB1 VSS   VSS sky130_fd_pr__nfet_01v8     w=40  l=1   nf=20 ad=11.60 as=11.60 pd=51.60 ps=51.60   $ 20 units, 50 uA half tail
 
 * loads
-Xload1p VDDA out1p VSS sky130_fd_pr__res_high_po w=1.41 l=36.20  $ 0.43 V drop, native drain headroom
-Xload1n VDDA out1n VSS sky130_fd_pr__res_high_po w=1.41 l=36.20  $ 0.43 V drop, native drain headroom
+Xload1p VDDA out1p VSS sky130_fd_pr__res_high_po w=1.41 l=36.20  $ 0.45 V drop at 5 uA, native drain headroom
+Xload1n VDDA out1n VSS sky130_fd_pr__res_high_po w=1.41 l=36.20  $ 0.45 V drop at 5 uA, native drain headroom
 
 * degeneration, each switch adds one branch in parallel
 Xbase1   src1p   src1n   VSS sky130_fd_pr__res_high_po w=1.41 l=53.76  $ 12.66 kOhm, sets 0 dB
@@ -60,10 +60,10 @@ Xsink2p src2p IB2   VSS   VSS sky130_fd_pr__nfet_01v8     w=120 l=1    nf=60 ad=
 Xsink2n src2n IB2   VSS   VSS sky130_fd_pr__nfet_01v8     w=120 l=1    nf=60 ad=34.80 as=34.80 pd=154.80 ps=154.80  $ 60 units, 150 uA half tail
 
 * loads
-Xload2pa VDDA OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=22.20  $ two units, pole into the array
-Xload2pb VDDA OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=22.20  $ two units, pole into the array
-Xload2na VDDA OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=22.20  $ two units, pole into the array
-Xload2nb VDDA OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=22.20  $ two units, pole into the array
+Xload2pa VDDA OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=22.20  $ two units, 0.4 V drop, pole into the array
+Xload2pb VDDA OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=22.20  $ two units, 0.4 V drop, pole into the array
+Xload2na VDDA OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=22.20  $ two units, 0.4 V drop, pole into the array
+Xload2nb VDDA OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=22.20  $ two units, 0.4 V drop, pole into the array
 
 * degeneration, each switch adds one branch in parallel
 Xbase2   src2p   src2n   VSS sky130_fd_pr__res_high_po w=2.85 l=35.42  $ 4.18 kOhm, sets 0 dB
