@@ -127,9 +127,10 @@ while code < 13
     let const.pole2_mhz = pole2 / 1e6
   end
 
-  * Ramp to 1.5 times the input that gives 360 mV at the output. The
-  * output lags the slow ramp equally at both crossings, so the difference
-  * of the two input values is free of delay.
+  * Ramp to 1.5 times the input that gives 360 mV at the output. A DC sweep
+  * is avoided because the off gain switches push its every point into gmin
+  * stepping. The output lags the slow ramp equally at both crossings, so
+  * the difference of the two input values is free of delay.
   let span = 0.54 / const.glin
   alterparam span = $&span
   reset

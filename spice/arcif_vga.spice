@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 * Bias mirrors and power-down
 * ----------------------------------------------------------------------------
-* Every mirror is built from one unit (w=2 l=1, 2.5 uA), so ratios are unit counts.
+* Tail and replica mirrors use one unit (w=2 l=1, 2.5 uA), so ratios are unit counts.
 Xdiode1 IB1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=1    nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16  $ two units, 5 uA
 Xdiode2 IB2 IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=1    nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16  $ two units, 5 uA
 Xdiode3 IB3 IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=1    nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16  $ two units, 5 uA
@@ -114,18 +114,20 @@ Xcell4 cell4 IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.7 m=16 ad=0.14 as=0.
 Xcell5 cell5 IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.7 m=32 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ 32 units of 0.07 uA
 Xcellx out1p IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.7 ad=0.14 as=0.14 pd=1.58 ps=1.58       $ half-code centring unit
 
-Xsteerp0 out1n DAC0  cell0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
-Xsteern0 out1p dacb0 cell0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
-Xsteerp1 out1n DAC1  cell1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
-Xsteern1 out1p dacb1 cell1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
-Xsteerp2 out1n DAC2  cell2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
-Xsteern2 out1p dacb2 cell2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
-Xsteerp3 out1n DAC3  cell3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
-Xsteern3 out1p dacb3 cell3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
-Xsteerp4 out1n DAC4  cell4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
-Xsteern4 out1p dacb4 cell4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
-Xsteerp5 out1n DAC5  cell5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
-Xsteern5 out1p dacb5 cell5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=0.5, short ones stall the DC solver
+* The steering switches are l=0.5 because at l=0.15 the DC solver fell back to
+* gmin stepping at every point of a sweep.
+Xsteerp0 out1n DAC0  cell0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+Xsteern0 out1p dacb0 cell0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+Xsteerp1 out1n DAC1  cell1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+Xsteern1 out1p dacb1 cell1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+Xsteerp2 out1n DAC2  cell2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+Xsteern2 out1p dacb2 cell2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+Xsteerp3 out1n DAC3  cell3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+Xsteern3 out1p dacb3 cell3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+Xsteerp4 out1n DAC4  cell4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+Xsteern4 out1p dacb4 cell4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+Xsteerp5 out1n DAC5  cell5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+Xsteern5 out1p dacb5 cell5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
 
 * ----------------------------------------------------------------------------
 * Output common-mode replica
