@@ -45,3 +45,37 @@ currents are now read at single instants.
 ## 10. Span spread under mismatch
 Split tails with degeneration turned tail mismatch into about 8 mV of span-amplifier offset, 0.27 dB
 sigma of span. A single tail, L = 4 um span mirrors and a larger core brought it to about 0.17 dB.
+
+## 11. VGA bench over ten minutes a corner
+Every point of the DC compression sweep fell back to gmin stepping, which ran through the 18 level
+shifters each time. The off lvt gain switches and the 0.15 um DAC steering switches caused it. The
+steering switches are now 0.5 um long, and compression is measured on a slow transient ramp
+(55 s a corner).
+
+## 12. Gain steps off by up to 0.8 dB with a tapped series string
+The 150 to 450 Ohm segments of a tapped degeneration string were dominated by the resistor head
+resistance, and some reached the minimum length. Each gain bit now switches in a whole parallel
+branch between the sources, with the switch at the branch midpoint and every resistor long.
+
+## 13. Native stage-1 pair in triode at ss_hot, code 0
+Compression reached 5.4% at ss_hot, code 0, because the native pair entered triode with its gate at
+0.98 V. The native width went from 200 to 150 um and the stage-1 load drop is held near 0.45 V
+(4.3%). The compression row is still unmet; see signoff/pending.
+
+## 14. VCM replica 29 mV off
+The replica's mirror sat at a drain voltage of 1.36 V against 0.62 V on the stage-2 tails. Two lvt
+diodes in series pushed the mirror into triode at ss_hot (+120 mV). One lvt diode (1.5/1 um) gives
+at most 7.3 mV.
+
+## 15. VGA bandwidth 42.8 MHz at ss_hot
+The stage-1 pole sat at 94 MHz at tt, loaded by the stage-2 input and the native drain capacitance.
+The stage-2 pair went from 80 to 48 um and the native pair from 200 to 150 um (47.3 MHz at ss_hot).
+
+## 16. Offset DAC LSB 1.9 mV at ff_hot
+DAC current times load resistance moves by -20% to +23% over the corners. The DAC unit device went
+from 8 to 12.7 um long, giving 1.0 to 1.45 mV. The range is now 31.5 to 45.7 mV each way, short of
+about 50 mV; see signoff/pending.
+
+## 17. Stage-2 switches 21% of their branch at ss_hot
+With the stage-2 sources at 0.42 V the first switches were too small. They are now under 4% of
+their branch at every corner.
