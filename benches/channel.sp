@@ -6,7 +6,7 @@ ARCIF channel: 6.098 MHz tone at code 6 against the ideal quantizer
 
 .param fin=6.098e6 fclk=62e6 gain_code=6
 .param apeak={0.4/10**(gain_code/10)}
-.param tsettle=0.55u tstop={tsettle+136/fclk}
+.param tsettle=0.3u tstop={tsettle+136/fclk}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -55,8 +55,12 @@ CLV   valid 0 10f
 
 .csparam tsettle={tsettle} tstop={tstop} supply_a={vdd} supply_d={vddd}
 
+.option klu
+
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit; the analog default serves
+set xtrtol=7
 save clk srcp srcn code0 code1 code2 code3 i(VDDA) i(VDDD)
 tran 50p $&tstop 0 0.5n
 meas tran idda avg i(VDDA) from=$&tsettle to=$&tstop

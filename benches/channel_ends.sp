@@ -6,7 +6,7 @@ ARCIF channel ends: large tone at codes 0 and 12 against the ideal quantizer
 
 .param fin=6.098e6 fclk=62e6 gain_code=0
 .param apeak={0.4/10**(gain_code/10)}
-.param tsettle=0.55u tstop={tsettle+76/fclk}
+.param tsettle=0.3u tstop={tsettle+76/fclk}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -59,8 +59,12 @@ CLV   valid 0 10f
 
 .csparam tstop={tstop}
 
+.option klu
+
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit; the analog default serves
+set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save clk srcp srcn code0 code1 code2 code3

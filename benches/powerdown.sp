@@ -44,8 +44,12 @@ CLV   valid 0 10f
 
 .csparam tstop={tstop} tstart={tstop-tavg}
 
+.option klu
+
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit; the analog default serves
+set xtrtol=7
 save i(VDDA) i(VDDD)
 tran 1n $&tstop 0 5n
 meas tran ia avg i(VDDA) from=$&tstart to=$&tstop

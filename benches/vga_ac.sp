@@ -31,7 +31,7 @@ Rinp   srcp  inp 50
 Rinn   srcn  inn 50
 
 * ----------------------------------------------------------------------------
-* Gain and DAC codes through the macro's level shifters
+* Gain and DAC codes through the macro's VDDA-side buffers
 * ----------------------------------------------------------------------------
 Vs1_0  a1_0  0 {code > 0  ? vddd : 0}
 Vs1_1  a1_1  0 {code > 1  ? vddd : 0}
@@ -52,24 +52,24 @@ Vdac3  ad3   0 {floor(dac / 8)  - 2 * floor(dac / 16) > 0.5 ? vddd : 0}
 Vdac4  ad4   0 {floor(dac / 16) - 2 * floor(dac / 32) > 0.5 ? vddd : 0}
 Vdac5  ad5   0 {floor(dac / 32) - 2 * floor(dac / 64) > 0.5 ? vddd : 0}
 
-Xls1_0 a1_0 0 vdda vddd vdda s1_0 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xls1_1 a1_1 0 vdda vddd vdda s1_1 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xls1_2 a1_2 0 vdda vddd vdda s1_2 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xls1_3 a1_3 0 vdda vddd vdda s1_3 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xls1_4 a1_4 0 vdda vddd vdda s1_4 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xls1_5 a1_5 0 vdda vddd vdda s1_5 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xls2_0 a2_0 0 vdda vddd vdda s2_0 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xls2_1 a2_1 0 vdda vddd vdda s2_1 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xls2_2 a2_2 0 vdda vddd vdda s2_2 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xls2_3 a2_3 0 vdda vddd vdda s2_3 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xls2_4 a2_4 0 vdda vddd vdda s2_4 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xls2_5 a2_5 0 vdda vddd vdda s2_5 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xlsd0  ad0  0 vdda vddd vdda d0   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xlsd1  ad1  0 vdda vddd vdda d1   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xlsd2  ad2  0 vdda vddd vdda d2   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xlsd3  ad3  0 vdda vddd vdda d3   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xlsd4  ad4  0 vdda vddd vdda d4   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-Xlsd5  ad5  0 vdda vddd vdda d5   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+Xbf1_0 a1_0  0 0 vdda vdda s1_0  sky130_fd_sc_hd__buf_1
+Xbf1_1 a1_1  0 0 vdda vdda s1_1  sky130_fd_sc_hd__buf_1
+Xbf1_2 a1_2  0 0 vdda vdda s1_2  sky130_fd_sc_hd__buf_1
+Xbf1_3 a1_3  0 0 vdda vdda s1_3  sky130_fd_sc_hd__buf_1
+Xbf1_4 a1_4  0 0 vdda vdda s1_4  sky130_fd_sc_hd__buf_1
+Xbf1_5 a1_5  0 0 vdda vdda s1_5  sky130_fd_sc_hd__buf_1
+Xbf2_0 a2_0  0 0 vdda vdda s2_0  sky130_fd_sc_hd__buf_1
+Xbf2_1 a2_1  0 0 vdda vdda s2_1  sky130_fd_sc_hd__buf_1
+Xbf2_2 a2_2  0 0 vdda vdda s2_2  sky130_fd_sc_hd__buf_1
+Xbf2_3 a2_3  0 0 vdda vdda s2_3  sky130_fd_sc_hd__buf_1
+Xbf2_4 a2_4  0 0 vdda vdda s2_4  sky130_fd_sc_hd__buf_1
+Xbf2_5 a2_5  0 0 vdda vdda s2_5  sky130_fd_sc_hd__buf_1
+Xbfd0  ad0   0 0 vdda vdda d0    sky130_fd_sc_hd__buf_1
+Xbfd1  ad1   0 0 vdda vdda d1    sky130_fd_sc_hd__buf_1
+Xbfd2  ad2   0 0 vdda vdda d2    sky130_fd_sc_hd__buf_1
+Xbfd3  ad3   0 0 vdda vdda d3    sky130_fd_sc_hd__buf_1
+Xbfd4  ad4   0 0 vdda vdda d4    sky130_fd_sc_hd__buf_1
+Xbfd5  ad5   0 0 vdda vdda d5    sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * VGA and its loads

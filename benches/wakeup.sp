@@ -7,7 +7,7 @@ ARCIF wake-up: codes with and without power-down, clock running and stopped
 .param fin=6.098e6 fclk=62e6 per={1/fclk}
 .param apeak={0.4/10**(6/10)}
 * power-down and clock gating fall in the clock's low phase
-.param tpd1={28*per+12n} tpd2={tpd1+31*per} tstop={tpd2+1.35u}
+.param tpd1={22*per+12n} tpd2={tpd1+31*per} tstop={tpd2+1.35u}
 .param tck1={tpd1-2*per} tck2={tpd2+2*per}
 .param pden=0 stopen=0
 
@@ -66,8 +66,12 @@ CLV   valid 0 10f
 
 .csparam tstop={tstop}
 
+.option klu
+
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit; the analog default serves
+set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save clk pd valid code0 code1 code2 code3 gain0 gain1 gain2 gain3

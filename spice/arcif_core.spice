@@ -14,32 +14,35 @@
 * ----------------------------------------------------------------------------
 * The clock is gated at the pin, on VDDD, so a clock left running in
 * power-down toggles nothing on VDDA.
-XCKG   PD   CLK  VSS VSS VDDD VDDD CLKG  sky130_fd_sc_hd__and2b_1
-XCKL   CLKG VSS  VDDA VDDD VDDA CLKL      sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
-XCKB   CLKL VSS  VSS VDDA VDDA CLKC      sky130_fd_sc_hd__clkbuf_8
-XPDL   PD   VSS  VDDA VDDD VDDA PDA       sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+XCKG   PD    CLK   VSS VSS VDDD VDDD CLKG  sky130_fd_sc_hd__and2b_1
+XCKB   CLKG  VSS   VSS VDDA VDDA CLKC      sky130_fd_sc_hd__clkbuf_8
+XPDB   PD    VSS   VSS VDDA VDDA PDA       sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* Switch-gate level shifters
+* Switch-gate buffers
 * ----------------------------------------------------------------------------
-XLS10  S1_0D  VSS  VDDA VDDD VDDA S1_0   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLS11  S1_1D  VSS  VDDA VDDD VDDA S1_1   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLS12  S1_2D  VSS  VDDA VDDD VDDA S1_2   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLS13  S1_3D  VSS  VDDA VDDD VDDA S1_3   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLS14  S1_4D  VSS  VDDA VDDD VDDA S1_4   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLS15  S1_5D  VSS  VDDA VDDD VDDA S1_5   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLS20  S2_0D  VSS  VDDA VDDD VDDA S2_0   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLS21  S2_1D  VSS  VDDA VDDD VDDA S2_1   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLS22  S2_2D  VSS  VDDA VDDD VDDA S2_2   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLS23  S2_3D  VSS  VDDA VDDD VDDA S2_3   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLS24  S2_4D  VSS  VDDA VDDD VDDA S2_4   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLS25  S2_5D  VSS  VDDA VDDD VDDA S2_5   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLD0   DAC0D  VSS  VDDA VDDD VDDA DAC0   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLD1   DAC1D  VSS  VDDA VDDD VDDA DAC1   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLD2   DAC2D  VSS  VDDA VDDD VDDA DAC2   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLD3   DAC3D  VSS  VDDA VDDD VDDA DAC3   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLD4   DAC4D  VSS  VDDA VDDD VDDA DAC4   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-XLD5   DAC5D  VSS  VDDA VDDD VDDA DAC5   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+* VDDA-side buffers take the VDDD codes directly. The supplies differ by at
+* most 0.36 V, about half the hvt PMOS threshold, so the first stage leaks
+* at most some 10 nA at 85 C with VDDD low, and VDDA alone sets every
+* switch's gate drive.
+XBS10  S1_0D  VSS  VSS  VDDA VDDA S1_0   sky130_fd_sc_hd__buf_1
+XBS11  S1_1D  VSS  VSS  VDDA VDDA S1_1   sky130_fd_sc_hd__buf_1
+XBS12  S1_2D  VSS  VSS  VDDA VDDA S1_2   sky130_fd_sc_hd__buf_1
+XBS13  S1_3D  VSS  VSS  VDDA VDDA S1_3   sky130_fd_sc_hd__buf_1
+XBS14  S1_4D  VSS  VSS  VDDA VDDA S1_4   sky130_fd_sc_hd__buf_1
+XBS15  S1_5D  VSS  VSS  VDDA VDDA S1_5   sky130_fd_sc_hd__buf_1
+XBS20  S2_0D  VSS  VSS  VDDA VDDA S2_0   sky130_fd_sc_hd__buf_1
+XBS21  S2_1D  VSS  VSS  VDDA VDDA S2_1   sky130_fd_sc_hd__buf_1
+XBS22  S2_2D  VSS  VSS  VDDA VDDA S2_2   sky130_fd_sc_hd__buf_1
+XBS23  S2_3D  VSS  VSS  VDDA VDDA S2_3   sky130_fd_sc_hd__buf_1
+XBS24  S2_4D  VSS  VSS  VDDA VDDA S2_4   sky130_fd_sc_hd__buf_1
+XBS25  S2_5D  VSS  VSS  VDDA VDDA S2_5   sky130_fd_sc_hd__buf_1
+XBD0   DAC0D  VSS  VSS  VDDA VDDA DAC0   sky130_fd_sc_hd__buf_1
+XBD1   DAC1D  VSS  VSS  VDDA VDDA DAC1   sky130_fd_sc_hd__buf_1
+XBD2   DAC2D  VSS  VSS  VDDA VDDA DAC2   sky130_fd_sc_hd__buf_1
+XBD3   DAC3D  VSS  VSS  VDDA VDDA DAC3   sky130_fd_sc_hd__buf_1
+XBD4   DAC4D  VSS  VSS  VDDA VDDA DAC4   sky130_fd_sc_hd__buf_1
+XBD5   DAC5D  VSS  VSS  VDDA VDDA DAC5   sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * Analog blocks
