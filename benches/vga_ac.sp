@@ -16,8 +16,6 @@ Vdig   vddd  0 {vddd}
 Vpd    pd    0 0
 
 Xbias  vbias 0 pd ib1 ib2 ib3 ib4 iref arcif_bias
-Xsink4 ib4  ib4  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.74 pd=5.16 ps=10.32  $ flash bias diode
-Xsinkr iref iref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=3.48 pd=10.32 ps=15.48 $ flash span diode
 
 * ----------------------------------------------------------------------------
 * Input through 50 Ohm at 0.8 V
@@ -78,10 +76,14 @@ Xdut   vdda 0 pd inp inn outp outn vcm ib1 ib2 ib3
 +      s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5
 +      d0 d1 d2 d3 d4 d5 arcif_vga
 
-* The 0.8 pF per side stands in for the comparator array and its wiring.
-Cloadp outp 0 0.8p
-Cloadn outn 0 0.8p
-Cvcm   vcm  0 20f
+* The comparator array in reset, on its own ladder, with the macro's wiring
+Xflash vbias 0 pd clkc outp outn vcm iref ib4
++      t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 arcif_flash
+Xclk   0 0 0 vbias vbias clkc sky130_fd_sc_hd__clkbuf_8
+Cwirep outp 0 60f
+Cwiren outn 0 60f
+Cwirec clkc 0 80f
+Cwirev vcm  0 20f
 
 .save v(outp) v(outn) v(inp) v(inn) v(xdut.out1p) v(xdut.out1n) v(diff) v(vcm) i(vvga)
 
