@@ -20,7 +20,7 @@ module arcif_agc #(
     output logic        valid,
     output logic [5:0]  s1,
     output logic [5:0]  s2,
-    output logic [5:0]  dac
+    output logic [6:0]  dac
 );
 
     // ------------------------------------------------------------------------
@@ -263,10 +263,10 @@ module arcif_agc #(
     // ------------------------------------------------------------------------
     // Offset loop
     // ------------------------------------------------------------------------
-    // Signed DAC code, -32 to 31. It runs only while tracking in auto, and is
+    // Signed DAC code, -64 to 63. It runs only while tracking in auto, and is
     // rescaled by the stage-1 gain ratio whenever stage 1 steps, because the
     // DAC acts at the stage-1 output.
-    logic signed [5:0]  dac_q;
+    logic signed [6:0]  dac_q;
     logic [10:0]        offset_count;
     logic signed [15:0] offset_sum;
 
@@ -296,15 +296,15 @@ module arcif_agc #(
     logic signed [3:0]  stage1_delta;
     logic signed [17:0] dac_product;
     logic signed [17:0] dac_scaled;
-    logic signed [5:0]  dac_rescaled;
+    logic signed [6:0]  dac_rescaled;
 
     always_comb begin
         stage1_delta = $signed({1'b0, stage1_next}) - $signed({1'b0, stage1_now});
         dac_product  = 18'(dac_q) * $signed({1'b0, ratio_q8(stage1_delta)});
         dac_scaled   = (dac_product + 18'sd128) >>> 8;
-        if (dac_scaled > 18'sd31)       dac_rescaled = 6'sd31;
-        else if (dac_scaled < -18'sd32) dac_rescaled = -6'sd32;
-        else                            dac_rescaled = 6'(dac_scaled);
+        if (dac_scaled > 18'sd63)       dac_rescaled = 7'sd63;
+        else if (dac_scaled < -18'sd64) dac_rescaled = -7'sd64;
+        else                            dac_rescaled = 7'(dac_scaled);
     end
 
     logic signed [4:0] code_error;
@@ -315,7 +315,7 @@ module arcif_agc #(
 
     always_ff @(negedge clk or negedge rst_sync_n)
         if (!rst_sync_n) begin
-            dac_q        <= 6'sd0;
+            dac_q        <= 7'sd0;
             offset_count <= 11'd0;
             offset_sum   <= 16'sd0;
         end else if (stage1_next != stage1_now) begin
@@ -327,10 +327,10 @@ module arcif_agc #(
             offset_sum   <= 16'sd0;
         end else if (offset_count == 11'(OFFSET_WINDOW - 1)) begin
             // a positive mean code means a positive offset: step the DAC down
-            if (offset_total > 16'(OFFSET_LIMIT) && dac_q != -6'sd32)
-                dac_q <= dac_q - 6'sd1;
-            else if (offset_total < -16'(OFFSET_LIMIT) && dac_q != 6'sd31)
-                dac_q <= dac_q + 6'sd1;
+            if (offset_total > 16'(OFFSET_LIMIT) && dac_q != -7'sd64)
+                dac_q <= dac_q - 7'sd1;
+            else if (offset_total < -16'(OFFSET_LIMIT) && dac_q != 7'sd63)
+                dac_q <= dac_q + 7'sd1;
             offset_count <= 11'd0;
             offset_sum   <= 16'sd0;
         end else begin
@@ -338,7 +338,7 @@ module arcif_agc #(
             offset_sum   <= offset_total;
         end
 
-    assign dac = {~dac_q[5], dac_q[4:0]};
+    assign dac = {~dac_q[6], dac_q[5:0]};
 
     // ------------------------------------------------------------------------
     // Code-to-switch decode and status

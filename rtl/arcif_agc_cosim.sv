@@ -9,7 +9,7 @@ module arcif_agc_cosim #(
     parameter int OFFSET_LIMIT  = 256
 ) (
     input  logic [23:0] din,
-    output logic [26:0] dout
+    output logic [27:0] dout
 );
 
     arcif_agc #(
@@ -27,7 +27,7 @@ module arcif_agc_cosim #(
         .valid (dout[8]),
         .s1    (dout[14:9]),
         .s2    (dout[20:15]),
-        .dac   (dout[26:21])
+        .dac   (dout[27:21])
     );
 
 endmodule

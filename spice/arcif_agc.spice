@@ -8,7 +8,7 @@
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + CODE0 CODE1 CODE2 CODE3 GAIN0 GAIN1 GAIN2 GAIN3 VALID
 + S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S2_0 S2_1 S2_2 S2_3 S2_4 S2_5
-+ DAC0 DAC1 DAC2 DAC3 DAC4 DAC5
++ DAC0 DAC1 DAC2 DAC3 DAC4 DAC5 DAC6
 
 * ----------------------------------------------------------------------------
 * Input pins
@@ -52,7 +52,7 @@ AIN [T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1
 * d_cosim takes the first node of a vector as its most significant bit.
 ALOGIC [d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9
 +       d8 d7 d6 d5 d4 d3 d2 d1 d0]
-+      [q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12
++      [q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12
 +       q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] agc_logic
 .model agc_logic d_cosim simulation="$ROOT/build/agc/arcif_agc.so" delay=300p
 
@@ -60,10 +60,10 @@ ALOGIC [d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9
 * Output drivers
 * ----------------------------------------------------------------------------
 AOUT [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17
-+     q18 q19 q20 q21 q22 q23 q24 q25 q26]
++     q18 q19 q20 q21 q22 q23 q24 q25 q26 q27]
 +    [CODE0 CODE1 CODE2 CODE3 GAIN0 GAIN1 GAIN2 GAIN3 VALID
 +     S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S2_0 S2_1 S2_2 S2_3 S2_4 S2_5
-+     DAC0 DAC1 DAC2 DAC3 DAC4 DAC5] agc_out
++     DAC0 DAC1 DAC2 DAC3 DAC4 DAC5 DAC6] agc_out
 .model agc_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + input_load=1f t_rise=150p t_fall=150p
 .ends arcif_agc

@@ -43,6 +43,7 @@ XBD2   DAC2D  VSS  VSS  VDDA VDDA DAC2   sky130_fd_sc_hd__buf_1
 XBD3   DAC3D  VSS  VSS  VDDA VDDA DAC3   sky130_fd_sc_hd__buf_1
 XBD4   DAC4D  VSS  VSS  VDDA VDDA DAC4   sky130_fd_sc_hd__buf_1
 XBD5   DAC5D  VSS  VSS  VDDA VDDA DAC5   sky130_fd_sc_hd__buf_1
+XBD6   DAC6D  VSS  VSS  VDDA VDDA DAC6   sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * Analog blocks
@@ -50,7 +51,7 @@ XBD5   DAC5D  VSS  VSS  VDDA VDDA DAC5   sky130_fd_sc_hd__buf_1
 XBIAS  VDDA VSS PDA IGM1 IGM2 IGM3 IGM4 IREF arcif_bias
 XVGA   VDDA VSS PDA INP INN OUTP OUTN VCM IGM1 IGM2 IGM3
 +      S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S2_0 S2_1 S2_2 S2_3 S2_4 S2_5
-+      DAC0 DAC1 DAC2 DAC3 DAC4 DAC5 arcif_vga
++      DAC0 DAC1 DAC2 DAC3 DAC4 DAC5 DAC6 arcif_vga
 XFLASH VDDA VSS PDA CLKC OUTP OUTN VCM IREF IGM4
 +      T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 arcif_flash
 
@@ -61,7 +62,7 @@ XAGC   VDDD VSS CLK RST_N PD MODE0 MODE1 GSET0 GSET1 GSET2 GSET3
 +      T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 +      CODE0 CODE1 CODE2 CODE3 GAIN0 GAIN1 GAIN2 GAIN3 VALID
 +      S1_0D S1_1D S1_2D S1_3D S1_4D S1_5D S2_0D S2_1D S2_2D S2_3D S2_4D S2_5D
-+      DAC0D DAC1D DAC2D DAC3D DAC4D DAC5D arcif_agc
++      DAC0D DAC1D DAC2D DAC3D DAC4D DAC5D DAC6D arcif_agc
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -104,10 +105,11 @@ CWS22  S2_2     VSS  10f
 CWS23  S2_3     VSS  10f
 CWS24  S2_4     VSS  10f
 CWS25  S2_5     VSS  10f
-CWDAC0  DAC0     VSS  10f
-CWDAC1  DAC1     VSS  10f
-CWDAC2  DAC2     VSS  10f
-CWDAC3  DAC3     VSS  10f
-CWDAC4  DAC4     VSS  10f
-CWDAC5  DAC5     VSS  10f
+CWD0   DAC0     VSS  10f
+CWD1   DAC1     VSS  10f
+CWD2   DAC2     VSS  10f
+CWD3   DAC3     VSS  10f
+CWD4   DAC4     VSS  10f
+CWD5   DAC5     VSS  10f
+CWD6   DAC6     VSS  10f
 .ends arcif_core
