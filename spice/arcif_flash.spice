@@ -1,0 +1,115 @@
+* ============================================================================
+* arcif_flash.spice  --  fifteen comparators on a Lloyd-Max ladder
+* ============================================================================
+
+.subckt arcif_flash VDDA VSS PD CLK INP INN VCM IREF IBC
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+XPDN PDB  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ minimum
+XPDP PDB  PD   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42  ps=2.42         $ minimum
+XOFR IREF PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ holds sink and servo off
+XOFB IBC  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ holds the tail mirror off
+XOFV VBN  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ holds every tail off
+XOFP PB   PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ holds the tail mirror off
+XOFG GATE PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ holds the pass device off
+
+* The ladder is parked at VDDA while the sink is off, so it draws nothing and
+* wakes by discharging through the sink, which is faster than charging it
+* through the servo.
+XPRE R14  PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58         $ parks 30 pF during power-down
+
+* ----------------------------------------------------------------------------
+* Span sink
+* ----------------------------------------------------------------------------
+XRD  IREF IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58         $ 10 uA diode at 0.83 V
+XSNK R00  IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=10   $ x10, long against drain modulation
+
+* ----------------------------------------------------------------------------
+* Ladder
+* ----------------------------------------------------------------------------
+* Every segment is 5.73 um wide, so each carries the same head resistance and
+* a shift of head against body at a corner moves no tap fraction.
+XL01 R01  R00  VSS  sky130_fd_pr__res_high_po w=5.73 l=6.085   $ 418.0 Ohm
+XL02 R02  R01  VSS  sky130_fd_pr__res_high_po w=5.73 l=4.085   $ 304.5 Ohm
+XL03 R03  R02  VSS  sky130_fd_pr__res_high_po w=5.73 l=3.185   $ 253.5 Ohm
+XL04 R04  R03  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.685   $ 225.0 Ohm
+XL05 R05  R04  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.375   $ 207.5 Ohm
+XL06 R06  R05  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.215   $ 198.5 Ohm
+XL07 R07  R06  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.13    $ 193.5 Ohm
+XL08 R08  R07  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.13    $ 193.5 Ohm
+XL09 R09  R08  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.215   $ 198.5 Ohm
+XL10 R10  R09  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.375   $ 207.5 Ohm
+XL11 R11  R10  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.685   $ 225.0 Ohm
+XL12 R12  R11  VSS  sky130_fd_pr__res_high_po w=5.73 l=3.185   $ 253.5 Ohm
+XL13 R13  R12  VSS  sky130_fd_pr__res_high_po w=5.73 l=4.085   $ 304.5 Ohm
+XL14 R14  R13  VSS  sky130_fd_pr__res_high_po w=5.73 l=6.085   $ 418.0 Ohm
+
+* ----------------------------------------------------------------------------
+* Tap decoupling
+* ----------------------------------------------------------------------------
+XC00 R00  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF, 4 ns on a 1.8 kOhm tap
+XC01 R01  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC02 R02  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC03 R03  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC04 R04  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC05 R05  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC06 R06  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC07 R07  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC08 R08  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC09 R09  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC10 R10  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC11 R11  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC12 R12  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC13 R13  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+XC14 R14  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+
+* ----------------------------------------------------------------------------
+* Midpoint servo
+* ----------------------------------------------------------------------------
+* The VCM side of the pair is mirrored into the ladder top, so the ladder
+* capacitance is the only integrator in the loop and no compensation is
+* needed. The tail copies IREF rather than IBC, so the pair balances when the
+* pass device carries the ladder current at every corner. The pass device is
+* low-threshold, because the pair cannot pull its gate far enough below VDDA
+* for a standard PMOS at ss_cold.
+XOT  OTS  IREF VSS  VSS  sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58         $ 10 uA, copy of IREF
+XOM  OTM  R07  OTS  VSS  sky130_fd_pr__nfet_01v8     w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58        $ weak inversion, low offset
+XOC  GATE VCM  OTS  VSS  sky130_fd_pr__nfet_01v8     w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58        $ weak inversion, low offset
+XOLM OTM  OTM  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ matches the mirror diode
+XOLC GATE GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ mirror diode, 5 uA
+XPAS R14  GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=26   $ x26, balances the pair at tt
+
+* ----------------------------------------------------------------------------
+* Tail bias
+* ----------------------------------------------------------------------------
+* The thirty tail gates hold about 0.8 pF, which the 5 uA input alone would
+* take 120 ns to charge, so VBN gets its own 20 uA diode behind a mirror.
+XBD  IBC  IBC  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=2    $ 5 uA input diode
+XBM  PB   IBC  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=4    $ x2, 10 uA
+XBP  PB   PB   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58         $ 10 uA diode
+XBQ  VBN  PB   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58  m=2    $ x2, 20 uA
+XBV  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=8    $ 20 uA, eight tail units
+
+* ----------------------------------------------------------------------------
+* Comparators
+* ----------------------------------------------------------------------------
+* Comparator k takes REFP from tap k-1 and REFN from tap 15-k.
+XK01 VDDA VSS CLK INP INN R00 R14 VBN T1  arcif_comparator
+XK02 VDDA VSS CLK INP INN R01 R13 VBN T2  arcif_comparator
+XK03 VDDA VSS CLK INP INN R02 R12 VBN T3  arcif_comparator
+XK04 VDDA VSS CLK INP INN R03 R11 VBN T4  arcif_comparator
+XK05 VDDA VSS CLK INP INN R04 R10 VBN T5  arcif_comparator
+XK06 VDDA VSS CLK INP INN R05 R09 VBN T6  arcif_comparator
+XK07 VDDA VSS CLK INP INN R06 R08 VBN T7  arcif_comparator
+XK08 VDDA VSS CLK INP INN R07 R07 VBN T8  arcif_comparator
+XK09 VDDA VSS CLK INP INN R08 R06 VBN T9  arcif_comparator
+XK10 VDDA VSS CLK INP INN R09 R05 VBN T10 arcif_comparator
+XK11 VDDA VSS CLK INP INN R10 R04 VBN T11 arcif_comparator
+XK12 VDDA VSS CLK INP INN R11 R03 VBN T12 arcif_comparator
+XK13 VDDA VSS CLK INP INN R12 R02 VBN T13 arcif_comparator
+XK14 VDDA VSS CLK INP INN R13 R01 VBN T14 arcif_comparator
+XK15 VDDA VSS CLK INP INN R14 R00 VBN T15 arcif_comparator
+.ends arcif_flash
