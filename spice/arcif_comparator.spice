@@ -48,8 +48,8 @@ XCY  Y    VSS  sky130_fd_pr__cap_mim_m3_1 w=2 l=2                               
 XCKN CLKB CLK  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42        $ minimum
 XCKP CLKB CLK  VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42  ps=2.42        $ minimum, balanced edges
 XDR  DET  CLKB VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58        $ overpowers both detectors
-XDX  DET  X    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58        $ trips before the cascode leaves saturation
-XDY  DET  Y    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58        $ trips before the cascode leaves saturation
+XDX  DET  X    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.7  ad=0.58 as=0.58 pd=4.58  ps=4.58        $ trips before the cascode leaves saturation
+XDY  DET  Y    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.7  ad=0.58 as=0.58 pd=4.58  ps=4.58        $ trips before the cascode leaves saturation
 XENN EN   DET  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58        $ low trip point, early isolation
 XENP EN   DET  VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42        $ low trip point, early isolation
 XEBN ENB  EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42  ps=2.42        $ drives four gates
@@ -58,12 +58,12 @@ XEBP ENB  EN   VDDA VDDA sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.
 * ----------------------------------------------------------------------------
 * Latch
 * ----------------------------------------------------------------------------
-XNX  P    N    X    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.3  ad=0.29 as=0.29 pd=2.58  ps=2.58        $ small, offset divided by integration gain
-XNY  N    P    Y    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.3  ad=0.29 as=0.29 pd=2.58  ps=2.58        $ small, offset divided by integration gain
-XPX  P    N    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58        $ small, low threshold for 1.62 V
-XPY  N    P    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58        $ small, low threshold for 1.62 V
-XLX  X    ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42  ps=1.42        $ weak, keeps X apart from Y while P and N split
-XLY  Y    ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42  ps=1.42        $ weak, keeps X apart from Y while P and N split
+XNX  P    N    X    VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58        $ 1 um2, 1.3 mV at the input
+XNY  N    P    Y    VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58        $ 1 um2, 1.3 mV at the input
+XPX  P    N    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.7  ad=0.58 as=0.58 pd=4.58  ps=4.58        $ low threshold for 1.62 V, 1.4 um2
+XPY  N    P    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.7  ad=0.58 as=0.58 pd=4.58  ps=4.58        $ low threshold for 1.62 V, 1.4 um2
+XLX  X    ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58        $ weak, keeps X apart from Y while P and N split
+XLY  Y    ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58        $ weak, keeps X apart from Y while P and N split
 
 * ----------------------------------------------------------------------------
 * Reset
