@@ -98,16 +98,20 @@ stop when time = $&when
 resume
 let last = length(time) - 1
 let slope = (v(inp)[last] - v(inn)[last] - zero) / 100e-6
-echo "calibration $&zero $&slope"
+let scale = (v(xf.r14)[last] - v(xf.r00)[last]) / 0.36005
 
 * ----------------------------------------------------------------------------
 * Bisection
 * ----------------------------------------------------------------------------
+* Each bracket is centred on the design threshold scaled by the measured outer
+* tap difference, so an error of the reference current alone does not push
+* the outer bisections out of their brackets. The span is still measured by
+* the comparators.
 let cycle = cycle + 4
 let first = edge0 + cycle*period
 let k = 1
 while k <= 15
-  let target = design[k-1]
+  let target = scale*design[k-1]
   let low  = target - 0.04
   let high = target + 0.04
   let step = 1
