@@ -8,6 +8,7 @@ thresholds: bisection of the fifteen flash thresholds
 * ----------------------------------------------------------------------------
 * Supplies, power-down and bias
 * ----------------------------------------------------------------------------
+* The flash and the clock buffer have supplies of their own for their power.
 VDD    VDDA   0      {vdd}
 VFL    VFLASH 0      {vdd}
 VCB    VCLOCK 0      {vdd}
@@ -61,6 +62,9 @@ CT13   T13    0      20f
 CT14   T14    0      20f
 CT15   T15    0      20f
 
+* KLU and a looser trtol save a third of the CPU time and agree with 100 ps
+* steps within 0.6 mV. Keep reltol at its default, because 3e-3 moved the outer
+* threshold by 18 mV.
 .option klu trtol=2 vntol=1e-5 abstol=1e-11
 
 .control
@@ -72,6 +76,8 @@ save v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
+* The clock starts 400 ns after power-down is released, once the ladder has
+* settled, and every comparator is read 7 ns after its evaluating edge.
 let period  = 16.129e-9
 let edge0   = 420e-9
 let cycle   = 4
