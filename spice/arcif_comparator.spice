@@ -37,6 +37,8 @@ XVX  VDDA ENB  DX   VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.
 XVY  VDDA ENB  DY   VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58        $ same drain voltage as XIY
 XCX  X    VSS  sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                       $ 9 fF, integration lasts 0.5 ns
 XCY  Y    VSS  sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                       $ 9 fF, integration lasts 0.5 ns
+XCDX DX   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                       $ 20 fF, halves the drain dip at the hand-over
+XCDY DY   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                       $ 20 fF, halves the drain dip at the hand-over
 
 * ----------------------------------------------------------------------------
 * Integration end
