@@ -79,3 +79,58 @@ about 50 mV; see signoff/pending.
 ## 17. Stage-2 switches 21% of their branch at ss_hot
 With the stage-2 sources at 0.42 V the first switches were too small. They are now under 4% of
 their branch at every corner.
+
+## 18. Thresholds 25 to 45% too wide with clocked tails
+Clocked tails crashed the pair sources at each edge, and the input devices of comparators far from
+threshold went hard on and into triode; at the outer threshold INP dipped 140 mV more than INN, and
+outer bisections ended at their bracket edge. The tails now run continuously, the pair current is
+steered to VDDA once integration ends, and a self-timed detector ends integration. The kick of a
+far comparator fell from about 5 fC to 0.2 fC.
+
+## 19. Tail switch under the current source collapsed the tail bias
+A clock switch between the tail source and VSS kicked VBN down by 0.18 V at each edge. The clocked
+tails were removed altogether (entry 18).
+
+## 20. Ladder midpoint 120 mV below VCM
+A standard-threshold PMOS pass device and diode needed more gate drive than the servo OTA could give.
+Both are now low-threshold devices.
+
+## 21. Ladder midpoint 20 to 50 mV off from the pass device's drain conductance
+The servo OTA's tail now copies I_REF, the pass device is a x26 mirror and the OTA pair runs in weak
+inversion. The residual is -16 to +8 mV over the corners.
+
+## 22. Ladder current 13% high
+A W = 40 um sink against a W = 4 um diode fell into different model bins. Every ratioed mirror of
+the flash is now built of unit devices.
+
+## 23. Span 2.3% high from sink drain modulation
+The I_REF sink at L = 2 um moved with its drain voltage. L = 4 um units leave about 1%.
+
+## 24. Servo dead at wake-up
+VBN took 900 ns to charge 4.6 pF of tail gates from 5 uA, so the ladder was pulled to ground after
+power-down. VBN now comes from a 20 uA diode behind a mirror, and the tails are smaller.
+
+## 25. Wrong decisions and an apparent 9 mV hysteresis
+Strong latch tails pulled X and Y down together and erased their difference. The latch tails are
+now weak (1/2 um).
+
+## 26. Comparator offset 5.5 to 6 mV
+The latch devices reached the input through a gain of only about 4.5. A 2/0.5 um latch NMOS and
+larger low-threshold PMOS devices and detectors brought the offset to about 3.35 mV rms over five
+samples.
+
+## 27. Outer thresholds 2% beyond the ladder
+The pair drains dipped at the hand-over from integration to steering. 20 fF on each drain leaves
+about 1%.
+
+## 28. Bisections off their brackets under mismatch
+With the provisional bias, mismatch moved the span by up to 10%, and two of five samples left their
+brackets. The brackets now scale with the measured outer tap difference.
+
+## 29. Simulator accuracy of the threshold bench
+reltol = 3e-3 moved the outer threshold by 18 mV, and 1 ns steps at the default trtol by 2 mV. The
+bench keeps the default reltol, uses KLU and trtol = 2, within 0.6 mV of 100 ps steps.
+
+## 30. First bisection target at -1.25 V
+ngspice's compose read "-0.3601 -0.2765" as a subtraction. Negative values are now written in
+parentheses.
