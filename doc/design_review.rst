@@ -195,7 +195,34 @@ The table lists every finding in the order it was raised.
      - agc_rms
      - pending (model)
 
-3. Lesser findings
+3. Runs behind R23 to R25
+=========================
+
+R23 was run on one comparator at tt at the outer threshold (360.1 mV), driven from ideal sources
+through 100 Ohm, with a 12-step bisection over 0 to 720 mV. The table gives the threshold found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairing
+     - Equal tails
+     - Tail B 1.2% high
+     - Tail A 1.2% high
+   * - INP with REFP, INN with REFN (built)
+     - 360.09 mV
+     - 360.09 mV
+     - 360.09 mV
+   * - signal pair and reference pair
+     - 360.09 mV
+     - never trips
+     - 232.8 mV
+
+R24 needs no simulation to show: no bench of the plan closed the offset loop. The VGA bench now
+prints the DAC sign and step at every corner. R25 was worked by hand: 552 samples at 0.011 of the
+target power and 1496 at 1.12 average to 0.82 of it, -0.9 dB, inside the 1.5 dB row, while the level
+at sample 2048 is 19.5 dB low.
+
+4. Lesser findings
 ==================
 
 The lesser findings were taken into the design as follows.
