@@ -7,7 +7,7 @@ ARCIF wake-up: codes with and without power-down, clock running and stopped
 .param fin=6.098e6 fclk=62e6 per={1/fclk}
 .param apeak={0.4/10**(6/10)}
 * power-down and clock gating fall in the clock's low phase
-.param tpd1={22*per+12n} tpd2={tpd1+31*per} tstop={tpd2+1.35u}
+.param tpd1={15*per+12n} tpd2={tpd1+19*per} tstop={tpd2+1.35u}
 .param tck1={tpd1-2*per} tck2={tpd2+2*per}
 .param pden=0 stopen=0
 
@@ -40,9 +40,9 @@ VRS   rsd 0 pwl(0 0 40n 0 40.2n {vddd})
 RRS   rsd rst_n 1k
 VPD   pdd 0 pwl(0 0 {tpd1} 0 {tpd1+200p} {pden*vddd} {tpd2} {pden*vddd} {tpd2+200p} 0)
 RPD   pdd pd 1k
-VM0   m0d 0 pwl(0 0 250n 0 250.2n {vddd})
+VM0   m0d 0 pwl(0 0 120n 0 120.2n {vddd})
 RM0   m0d mode0 1k
-VM1   m1d 0 pwl(0 {vddd} 300n {vddd} 300.2n 0)
+VM1   m1d 0 pwl(0 {vddd} 160n {vddd} 160.2n 0)
 RM1   m1d mode1 1k
 RG3   gset3 0    1k
 RG2   gset2 vddd 1k
