@@ -223,21 +223,11 @@ module arcif_agc #(
     // Counters restart on entry to auto and after a return to acquisition.
     // The window that power-down interrupted is discarded.
     always_ff @(negedge clk or negedge rst_sync_n)
-        if (!rst_sync_n) begin
-            sample_count    <= 12'd0;
-            hit_count       <= 12'd0;
-            burst_count     <= 7'd0;
-            burst_hits_now  <= 6'd0;
-            burst_hits_last <= 6'd0;
-            quiet_count     <= 10'd0;
-        end else if (clear_counts) begin
-            sample_count    <= 12'd0;
-            hit_count       <= 12'd0;
-            burst_count     <= 7'd0;
-            burst_hits_now  <= 6'd0;
-            burst_hits_last <= 6'd0;
-            quiet_count     <= 10'd0;
-        end else begin
+        if (!rst_sync_n)
+            {sample_count, hit_count, burst_count, burst_hits_now, burst_hits_last, quiet_count} <= '0;
+        else if (clear_counts)
+            {sample_count, hit_count, burst_count, burst_hits_now, burst_hits_last, quiet_count} <= '0;
+        else begin
             if (step_now) begin
                 sample_count <= 12'd0;
                 hit_count    <= 12'd0;
