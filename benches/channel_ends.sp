@@ -6,7 +6,7 @@ ARCIF channel ends: large tone at codes 0 and 12 against the ideal quantizer
 
 .param fin=6.098e6 fclk=62e6 gain_code=0
 .param apeak={0.4/10**(gain_code/10)}
-.param tsettle=0.3u tstop={tsettle+76/fclk}
+.param tsettle=0.3u tstop={tsettle+68/fclk}
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -37,7 +37,7 @@ CWC    VCM    0      20f
 * ----------------------------------------------------------------------------
 * Clock
 * ----------------------------------------------------------------------------
-VCK    CK0    0      pulse(0 {vdd} 420n 100p 100p {period/2-100p} {period})
+VCK    CK0    0      pulse(0 {vdd} 620n 100p 100p {period/2-100p} {period})
 XCKB   CK0    0      0      VCLOCK VCLOCK CLK sky130_fd_sc_hd__clkbuf_8
 CWCK   CLK    0      80f
 
@@ -76,10 +76,11 @@ save v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* The clock starts 400 ns after power-down is released, once the ladder has
-* settled, and every comparator is read 7 ns after its evaluating edge.
+* The clock starts 600 ns after power-down is released, once the ladder has
+* settled at the slow corners too, and every comparator is read 7 ns after
+* its evaluating edge. Six steps of a 80 mV bracket leave 0.63 mV at most.
 let period  = 16.129e-9
-let edge0   = 420e-9
+let edge0   = 620e-9
 let cycle   = 4
 let decided = 7e-9
 compose design values (-0.3601) (-0.2765) (-0.2156) (-0.1649) (-0.1199) (-0.0784) (-0.0387) 0 0.0387 0.0784 0.1199 0.1649 0.2156 0.2765 0.3601
@@ -121,7 +122,7 @@ while k <= 15
   let low  = target - 0.04
   let high = target + 0.04
   let step = 1
-  while step <= 7
+  while step <= 6
     let probe = (low + high) / 2
     let sink  = (probe - zero) / slope
     let sinkp = 150e-6 - sink/2
@@ -174,13 +175,13 @@ let clock_power_mw = -1000*v(vflash)[0]*clock_current
 
 let span = v(xf.r14) - v(xf.r00)
 let offset = v(xf.r07) - v(vcm)
-meas tran span_quiet find span at=400n
-meas tran offset_quiet find offset at=400n
+meas tran span_quiet find span at=600n
+meas tran offset_quiet find offset at=600n
 let span_error = abs(span - span_quiet)
 let coarse = 0.01*span_quiet
 let fine   = 0.001*span_quiet
-meas tran coarse_time when span_error=$&coarse fall=last from=20n to=400n
-meas tran fine_time when span_error=$&fine fall=last from=20n to=400n
+meas tran coarse_time when span_error=$&coarse fall=last from=20n to=600n
+meas tran fine_time when span_error=$&fine fall=last from=20n to=600n
 let ladder_span_mv   = 1000*span_quiet
 let servo_offset_mv  = 1000*offset_quiet
 let ladder_settle_ns = 1e9*(fine_time - 20.1e-9)

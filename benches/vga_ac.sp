@@ -4,7 +4,7 @@ vga_ac: gain, bandwidth, compression, offset DAC and supply of arcif_vga
 * ============================================================================
 
 .param code = 6
-.param dac  = 32
+.param dac  = 64
 .param span = 0.1
 
 * ----------------------------------------------------------------------------
@@ -49,6 +49,7 @@ Vdac2  ad2   0 {floor(dac / 4)  - 2 * floor(dac / 8)  > 0.5 ? vddd : 0}
 Vdac3  ad3   0 {floor(dac / 8)  - 2 * floor(dac / 16) > 0.5 ? vddd : 0}
 Vdac4  ad4   0 {floor(dac / 16) - 2 * floor(dac / 32) > 0.5 ? vddd : 0}
 Vdac5  ad5   0 {floor(dac / 32) - 2 * floor(dac / 64) > 0.5 ? vddd : 0}
+Vdac6  ad6   0 {floor(dac / 64) - 2 * floor(dac / 128) > 0.5 ? vddd : 0}
 
 Xbf1_0 a1_0  0 0 vdda vdda s1_0  sky130_fd_sc_hd__buf_1
 Xbf1_1 a1_1  0 0 vdda vdda s1_1  sky130_fd_sc_hd__buf_1
@@ -68,13 +69,14 @@ Xbfd2  ad2   0 0 vdda vdda d2    sky130_fd_sc_hd__buf_1
 Xbfd3  ad3   0 0 vdda vdda d3    sky130_fd_sc_hd__buf_1
 Xbfd4  ad4   0 0 vdda vdda d4    sky130_fd_sc_hd__buf_1
 Xbfd5  ad5   0 0 vdda vdda d5    sky130_fd_sc_hd__buf_1
+Xbfd6  ad6   0 0 vdda vdda d6    sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * VGA and its loads
 * ----------------------------------------------------------------------------
 Xdut   vdda 0 pd inp inn outp outn vcm ib1 ib2 ib3
 +      s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5
-+      d0 d1 d2 d3 d4 d5 arcif_vga
++      d0 d1 d2 d3 d4 d5 d6 arcif_vga
 
 * The comparator array in reset, on its own ladder, with the macro's wiring
 Xflash vbias 0 pd clkc outp outn vcm iref ib4
@@ -95,6 +97,8 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 let gain         = vector(13)
 let comp         = vector(13)
+let comp1        = vector(13)
+let g1lin        = 0
 let glin         = 0
 let bw_mhz       = 0
 let pole1_mhz    = 0
@@ -115,6 +119,7 @@ while code < 13
   let inner = v(xdut.out1p) - v(xdut.out1n)
   let pins  = v(inp) - v(inn)
   let const.glin = mag(out[0])
+  let const.g1lin = mag(inner[0] / pins[0])
   let const.gain[code] = db(mag(out[0]))
 
   if code = 12
@@ -138,9 +143,16 @@ while code < 13
   reset
   tran 10n 2.6u 0 10n
   let swing = v(outp) - v(outn)
+  let stage1 = v(xdut.out1p) - v(xdut.out1n)
+  let pinst = v(inp) - v(inn)
   meas tran vhigh find v(diff) when swing=0.36  rise=1
   meas tran vlow  find v(diff) when swing=-0.36 rise=1
-  let const.comp[code] = 100 * (1 - 0.72 / ((vhigh - vlow) * const.glin))
+  meas tran shigh find stage1 when swing=0.36  rise=1
+  meas tran slow  find stage1 when swing=-0.36 rise=1
+  meas tran phigh find pinst when swing=0.36  rise=1
+  meas tran plow  find pinst when swing=-0.36 rise=1
+  let const.comp[code]  = 100 * (1 - 0.72 / ((vhigh - vlow) * const.glin))
+  let const.comp1[code] = 100 * (1 - (shigh - slow) / ((phigh - plow) * const.g1lin))
   let code = code + 1
 end
 
@@ -153,14 +165,14 @@ reset
 op
 let const.first0 = v(xdut.out1p) - v(xdut.out1n)
 let const.final0 = v(outp) - v(outn)
-alterparam dac = 63
+alterparam dac = 127
 reset
 op
-let first63 = v(xdut.out1p) - v(xdut.out1n)
-let final63 = v(outp) - v(outn)
-let dac_lsb_mv   = 1000 * (first63 - const.first0) / 63
-let dac_range_mv = 1000 * (first63 - const.first0) / 2
-let dac_sign     = (final63 - const.final0) / abs(final63 - const.final0)
+let first127 = v(xdut.out1p) - v(xdut.out1n)
+let final127 = v(outp) - v(outn)
+let dac_lsb_mv   = 1000 * (first127 - const.first0) / 127
+let dac_range_mv = 1000 * (first127 - const.first0) / 2
+let dac_sign     = (final127 - const.final0) / abs(final127 - const.final0)
 let const.dac_lsb_mv   = dac_lsb_mv
 let const.dac_range_mv = dac_range_mv
 let const.dac_sign     = dac_sign
@@ -168,7 +180,7 @@ let const.dac_sign     = dac_sign
 * ----------------------------------------------------------------------------
 * Supply current and output common mode at code 6
 * ----------------------------------------------------------------------------
-alterparam dac = 32
+alterparam dac = 64
 reset
 tran 2n 1u 0 5n
 let outcm = (v(outp) + v(outn)) / 2
@@ -207,10 +219,12 @@ end
 let compression_pct     = vecmax(comp)
 let compression_c0_pct  = comp[0]
 let compression_c12_pct = comp[12]
+* the part of it in stage 1, for diagnosis
+let compression_stage1_pct = vecmax(comp1)
 print gain_c0_db gain_c1_db gain_c2_db gain_c3_db gain_c4_db gain_c5_db gain_c6_db
 print gain_c7_db gain_c8_db gain_c9_db gain_c10_db gain_c11_db gain_c12_db
 print step_error_db bw_mhz pole1_mhz pole2_mhz
-print compression_pct compression_c0_pct compression_c12_pct
+print compression_pct compression_c0_pct compression_c12_pct compression_stage1_pct
 print dac_lsb_mv dac_range_mv dac_sign vcm_error_mv ivdda_ua
 .endc
 .end

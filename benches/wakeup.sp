@@ -1,15 +1,20 @@
-ARCIF wake-up: codes with and without power-down, clock running and stopped
+ARCIF wake-up: two power-downs, clock running and stopped, against steady codes
 * ============================================================================
 * wakeup.sp  --  wake-up from power-down at manual code 6, then hold
 * ============================================================================
+* One run: a steady stretch, a power-down with the clock running, a window,
+* a power-down with the clock stopped, a window. The tone repeats every 61
+* clocks, so the steady stretch holds the codes of a run without power-down
+* for every later sample (arcif/wakeup.py). Each window lasts 81 clocks,
+* 1 us and a 16-sample run.
 .include $ROOT/spice/arcif_core.spice
 
 .param fin=6.098e6 fclk=62e6 per={1/fclk}
 .param apeak={0.4/10**(6/10)}
 * power-down and clock gating fall in the clock's low phase
-.param tpd1={15*per+12n} tpd2={tpd1+19*per} tstop={tpd2+1.35u}
-.param tck1={tpd1-2*per} tck2={tpd2+2*per}
-.param pden=0 stopen=0
+.param tpd1={96*per+12n} tup1={tpd1+19*per}
+.param tpd2={tpd1+100*per} tup2={tpd2+19*per} tstop={tpd2+100*per}
+.param tck1={tpd2-2*per} tck2={tup2+2*per}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -27,10 +32,10 @@ RSP   srcp inp  50
 RSN   srcn inn  50
 
 * ----------------------------------------------------------------------------
-* Clock, stopped around power-down when stopen = 1
+* Clock, stopped around the second power-down
 * ----------------------------------------------------------------------------
 VCK   ckraw 0 pulse(0 {vddd} 0 150p 150p {0.5*per-150p} {per})
-BCK   ckd   0 v = v(ckraw)*(1 - {stopen}*u(time-{tck1})*u({tck2}-time))
+BCK   ckd   0 v = v(ckraw)*(1 - u(time-{tck1})*u({tck2}-time))
 RCK   ckd   clk 50
 
 * ----------------------------------------------------------------------------
@@ -38,7 +43,8 @@ RCK   ckd   clk 50
 * ----------------------------------------------------------------------------
 VRS   rsd 0 pwl(0 0 40n 0 40.2n {vddd})
 RRS   rsd rst_n 1k
-VPD   pdd 0 pwl(0 0 {tpd1} 0 {tpd1+200p} {pden*vddd} {tpd2} {pden*vddd} {tpd2+200p} 0)
+VPD   pdd 0 pwl(0 0 {tpd1} 0 {tpd1+200p} {vddd} {tup1} {vddd} {tup1+200p} 0
++              {tpd2} 0 {tpd2+200p} {vddd} {tup2} {vddd} {tup2+200p} 0)
 RPD   pdd pd 1k
 VM0   m0d 0 pwl(0 0 120n 0 120.2n {vddd})
 RM0   m0d mode0 1k
@@ -77,16 +83,6 @@ set wr_singlescale
 save clk pd valid code0 code1 code2 code3 gain0 gain1 gain2 gain3
 tran 50p $&tstop 0 0.5n
 linearize
-wrdata reference.dat clk pd valid code0 code1 code2 code3 gain0 gain1 gain2 gain3
-alterparam pden=1
-reset
-tran 50p $&tstop 0 0.5n
-linearize
-wrdata clock_running.dat clk pd valid code0 code1 code2 code3 gain0 gain1 gain2 gain3
-alterparam stopen=1
-reset
-tran 50p $&tstop 0 0.5n
-linearize
-wrdata clock_stopped.dat clk pd valid code0 code1 code2 code3 gain0 gain1 gain2 gain3
+wrdata wakeup.dat clk pd valid code0 code1 code2 code3 gain0 gain1 gain2 gain3
 .endc
 .end

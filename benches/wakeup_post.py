@@ -9,19 +9,22 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from arcif.wakeup import wake  # noqa: E402
+from arcif.wakeup import wake_figures, wakes  # noqa: E402
+
+PERIOD = 1 / 62e6
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
-    running = wake(folder / "reference.dat", folder / "clock_running.dat", level)
-    stopped = wake(folder / "reference.dat", folder / "clock_stopped.dat", level)
-    print(f"wake_ns = {max(running['wake_ns'], stopped['wake_ns']):.6g}")
-    for suffix, found in (("running", running), ("stopped", stopped)):
-        for name, value in found.items():
+    found = wakes(folder / "wakeup.dat", level, PERIOD)
+    if len(found) != 2:
+        raise SystemExit(f"wakeup.dat holds {len(found)} power-down intervals, not 2")
+    for name, value in wake_figures(found).items():
+        print(f"{name} = {value:.6g}")
+    for suffix, each in zip(("running", "stopped"), found):
+        for name, value in each.items():
             print(f"{name}_{suffix} = {value:.6g}")
-    print(f"gain_change = {max(abs(found['gain_after'] - found['gain_before']) for found in (running, stopped))}")
 
 
 if __name__ == "__main__":

@@ -104,7 +104,7 @@ The table lists every finding in the order it was raised.
      - Stage-1 NMOS switches at the native source level are as large as the degeneration; VDDD
        gate drive changes the gain.
      - medium
-     - lvt switches or tail steering in stage 1, switch gates from VDDA-side level shifters.
+     - lvt switches in stage 1; switch gates driven by VDDA-side buffers from the VDDD codes.
      - gain_step, gain_step_mixed_supply at every corner
      - yes
    * - R13
@@ -124,7 +124,7 @@ The table lists every finding in the order it was raised.
    * - R15
      - A clock buffer ahead of the PD gate draws 5.6 uA in power-down with the clock running.
      - low
-     - PD gates CLK at the pin on VDDD, ahead of the level shifter and buffer.
+     - PD gates CLK at the pin on VDDD, ahead of the VDDA clock buffer.
      - powerdown_current_clock_running
      - yes
    * - R16

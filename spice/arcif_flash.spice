@@ -31,21 +31,23 @@ XSNK R00  IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16 as=1.16 p
 * Ladder
 * ----------------------------------------------------------------------------
 * Every segment is 5.73 um wide, so each carries the same head resistance and
-* a shift of head against body at a corner moves no tap fraction.
-XL01 R01  R00  VSS  sky130_fd_pr__res_high_po w=5.73 l=6.085   $ 418.0 Ohm
-XL02 R02  R01  VSS  sky130_fd_pr__res_high_po w=5.73 l=4.085   $ 304.5 Ohm
-XL03 R03  R02  VSS  sky130_fd_pr__res_high_po w=5.73 l=3.185   $ 253.5 Ohm
-XL04 R04  R03  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.685   $ 225.0 Ohm
-XL05 R05  R04  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.375   $ 207.5 Ohm
-XL06 R06  R05  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.215   $ 198.5 Ohm
-XL07 R07  R06  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.13    $ 193.5 Ohm
-XL08 R08  R07  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.13    $ 193.5 Ohm
-XL09 R09  R08  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.215   $ 198.5 Ohm
-XL10 R10  R09  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.375   $ 207.5 Ohm
-XL11 R11  R10  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.685   $ 225.0 Ohm
-XL12 R12  R11  VSS  sky130_fd_pr__res_high_po w=5.73 l=3.185   $ 253.5 Ohm
-XL13 R13  R12  VSS  sky130_fd_pr__res_high_po w=5.73 l=4.085   $ 304.5 Ohm
-XL14 R14  R13  VSS  sky130_fd_pr__res_high_po w=5.73 l=6.085   $ 418.0 Ohm
+* a shift of head against body at a corner moves no tap fraction. Each is
+* 1.4% below its Lloyd-Max value for 360.1 mV at 100 uA, because the array's
+* thresholds sit 1.4% beyond their taps (tt, thresholds bench).
+XL01 R01  R00  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.980   $ 412.0 Ohm
+XL02 R02  R01  VSS  sky130_fd_pr__res_high_po w=5.73 l=4.010   $ 300.2 Ohm
+XL03 R03  R02  VSS  sky130_fd_pr__res_high_po w=5.73 l=3.125   $ 250.0 Ohm
+XL04 R04  R03  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.630   $ 221.9 Ohm
+XL05 R05  R04  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.325   $ 204.6 Ohm
+XL06 R06  R05  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.170   $ 195.8 Ohm
+XL07 R07  R06  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.080   $ 190.7 Ohm
+XL08 R08  R07  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.080   $ 190.7 Ohm
+XL09 R09  R08  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.170   $ 195.8 Ohm
+XL10 R10  R09  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.325   $ 204.6 Ohm
+XL11 R11  R10  VSS  sky130_fd_pr__res_high_po w=5.73 l=2.630   $ 221.9 Ohm
+XL12 R12  R11  VSS  sky130_fd_pr__res_high_po w=5.73 l=3.125   $ 250.0 Ohm
+XL13 R13  R12  VSS  sky130_fd_pr__res_high_po w=5.73 l=4.010   $ 300.2 Ohm
+XL14 R14  R13  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.980   $ 412.0 Ohm
 
 * ----------------------------------------------------------------------------
 * Tap decoupling

@@ -3,7 +3,7 @@ import pytest
 
 from arcif.channel import compare
 from arcif.quantizer import quantize
-from arcif.wakeup import wake
+from arcif.wakeup import wake_figures, wakes
 
 PERIOD = 1 / 62e6
 STEP = 0.05e-9
@@ -55,43 +55,73 @@ def test_channel_too_short_fails(tmp_path):
         compare(tmp_path / "c.dat", 6, 128, VDDD / 2)
 
 
-def _wake_record(path, pd_from, pd_to, settle, stopped, gain_after=6):
-    cycles = 140
+def _wake_record(path, intervals, cycles=260, gain_after=6, pd=True):
+    """Two or more power-down intervals (from, to, settled, stopped) in
+    periods; the codes repeat every 61 samples and are wrong from each
+    power-down until its settled sample."""
     time = np.arange(0, cycles * PERIOD, STEP)
     phase = (time % PERIOD) / PERIOD
-    pd = np.where((time > pd_from) & (time < pd_to), VDDD, 0.0)
-    running = ~((time > pd_from) & (time < pd_to)) if stopped else np.ones_like(time, bool)
+    grid = np.arange(cycles)
+    codes = (grid % 61) * 7 % 16
+    down = np.zeros_like(time, bool)
+    running = np.ones_like(time, bool)
+    valid = np.ones_like(time, bool)
+    for start, end, settled, stopped in intervals:
+        inside = (time > start * PERIOD) & (time < end * PERIOD)
+        down |= inside
+        if stopped:
+            running &= ~inside
+        valid &= ~((time > start * PERIOD) & (time < (end + 33) * PERIOD))
+        codes = np.where((grid > start) & (grid < settled), (codes + 8) % 16, codes)
     clk = np.where((phase < 0.5) & running, VDDD, 0.0)
-    rising = np.arange(cycles) * PERIOD
-    codes = (np.arange(cycles) * 3) % 16
-    codes = np.where((rising > pd_from) & (rising < settle), 0, codes)
-    changes = rising + PERIOD / 2 + 0.45e-9
-    columns = {"time": time, "clk": clk, "pd": pd,
-               "valid": VDDD * ((time < pd_from) | (time > pd_to + 33 * PERIOD))}
+    changes = grid * PERIOD + PERIOD / 2 + 0.45e-9
+    last_to = intervals[-1][1] * PERIOD
+    columns = {"time": time, "clk": clk, "pd": VDDD * (down & pd), "valid": VDDD * valid}
     for bit in range(4):
         columns[f"code{bit}"] = VDDD * _held(time, changes, (codes >> bit) & 1)
-        columns[f"gain{bit}"] = VDDD * ((np.where(time < pd_to, 6, gain_after) >> bit) & 1)
+        columns[f"gain{bit}"] = VDDD * ((np.where(time < last_to, 6, gain_after) >> bit) & 1)
     _write(path, columns)
 
 
-@pytest.mark.parametrize("stopped", [False, True])
-def test_wake_time_at_the_first_sample_of_the_run(tmp_path, stopped):
-    _wake_record(tmp_path / "ref.dat", 1.0, 2.0, 0.0, False)
+@pytest.mark.parametrize("first, second", [(20, 35), (35, 20)])
+def test_wake_times_of_both_intervals_and_the_worst(tmp_path, first, second):
     # the clock stops and starts while it is low, as the bench gates it
-    pd_to = 20.7 * PERIOD
-    _wake_record(tmp_path / "pd.dat", 10.7 * PERIOD, pd_to, 40.5 * PERIOD, stopped)
-    found = wake(tmp_path / "ref.dat", tmp_path / "pd.dat", VDDD / 2)
-    assert found["wake_ns"] == pytest.approx((41 * PERIOD - pd_to) * 1e9, abs=0.1)
-    assert found["gain_before"] == 6 and found["gain_after"] == 6
+    _wake_record(tmp_path / "w.dat", [(80.7, 95.7, 95 + first, False), (160.7, 175.7, 175 + second, True)])
+    found = wakes(tmp_path / "w.dat", VDDD / 2, PERIOD)
+    assert [f["wake_ns"] for f in found] == pytest.approx(
+        [(first - 0.7) * PERIOD * 1e9, (second - 0.7) * PERIOD * 1e9], abs=0.1)
+    assert [f["valid_ns"] for f in found] == pytest.approx([33 * PERIOD * 1e9] * 2, abs=0.1)
+    figures = wake_figures(found)
+    assert figures["wake_ns"] == pytest.approx((max(first, second) - 0.7) * PERIOD * 1e9, abs=0.1)
+    assert figures["gain_change"] == 0
 
 
 def test_wake_reports_a_changed_gain(tmp_path):
-    _wake_record(tmp_path / "ref.dat", 1.0, 2.0, 0.0, False)
-    _wake_record(tmp_path / "pd.dat", 10.2 * PERIOD, 20.2 * PERIOD, 30.5 * PERIOD, False, gain_after=12)
-    assert wake(tmp_path / "ref.dat", tmp_path / "pd.dat", VDDD / 2)["gain_after"] == 12
+    _wake_record(tmp_path / "w.dat", [(80.7, 95.7, 100, False), (160.7, 175.7, 180, True)], gain_after=12)
+    found = wakes(tmp_path / "w.dat", VDDD / 2, PERIOD)
+    assert found[0]["gain_after"] == 6 and found[1]["gain_after"] == 12
+    assert wake_figures(found)["gain_change"] == 6
+
+
+def test_wake_that_never_settles_fails(tmp_path):
+    _wake_record(tmp_path / "w.dat", [(80.7, 95.7, 100, False), (160.7, 175.7, 250, True)])
+    with pytest.raises(ValueError):
+        wakes(tmp_path / "w.dat", VDDD / 2, PERIOD)
 
 
 def test_wake_without_power_down_fails(tmp_path):
-    _wake_record(tmp_path / "ref.dat", 1.0, 2.0, 0.0, False)
+    _wake_record(tmp_path / "w.dat", [(80.7, 95.7, 100, False)], pd=False)
     with pytest.raises(ValueError):
-        wake(tmp_path / "ref.dat", tmp_path / "ref.dat", VDDD / 2)
+        wakes(tmp_path / "w.dat", VDDD / 2, PERIOD)
+
+
+def test_wake_with_a_short_steady_stretch_fails(tmp_path):
+    _wake_record(tmp_path / "w.dat", [(40.7, 55.7, 60, False), (160.7, 175.7, 180, True)])
+    with pytest.raises(ValueError):
+        wakes(tmp_path / "w.dat", VDDD / 2, PERIOD)
+
+
+def test_wake_on_a_garbled_record_fails(tmp_path):
+    (tmp_path / "w.dat").write_text("time clk pd\n0 0 0\n1e-9 x 0\n")
+    with pytest.raises(ValueError):
+        wakes(tmp_path / "w.dat", VDDD / 2, PERIOD)

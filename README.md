@@ -14,7 +14,7 @@ gain code in VDDD registers, and delivers valid codes within 1 us of waking.
          │ 0..12 dB │   │ 0..12 dB │  VCM  │ + SR latch          │         │ encoder, hits,│──► VALID
          └────▲─────┘   └────▲─────┴──────►└──▲──────────▲───────┘         │ gain, offset  │◄── MODE, GSET
               │ S1, DAC      │ S2             │ taps     │ CLKC            └──┬────────────┘◄── RST_N, PD
-              └──────────────┴── level shifters (VDDD to VDDA) ─────────────────┘
+              └──────────────┴── switch-gate buffers on VDDA ───────────────────┘
                                          ┌────┴─────┐ ┌──┴────────┐
   PD ──► bias: beta multiplier (gm)  ──► │ ladder + │ │ clock gate│◄── CLK
          ZTC span reference (I_REF) ──►  │ CM servo │ │ on VDDD   │
@@ -79,6 +79,6 @@ The macro ports are listed below. Digital pins are VDDD CMOS levels.
 
 The AGC runs inside ngspice through d_cosim (Verilator, built by `make agc`). The logic draws no
 supply current in that simulation, so `channel.power_mw` holds the transistor circuits alone: the
-analog blocks, the level shifters, the clock gate and buffer.
+analog blocks, the switch-gate buffers, the clock gate and buffer.
 
 CI_TIME
