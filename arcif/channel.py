@@ -24,10 +24,14 @@ def sampled_codes(record, level):
     return instants, bits_to_codes(bits, level)
 
 
-def compare(path, gain_code, cycles, level):
-    """exact_pct, max_code_error and the fitted delay over the last cycles."""
+def compare(path, gain_code, cycles, level, until=None):
+    """exact_pct, max_code_error and the fitted delay over the last cycles,
+    or over the last cycles that decide before `until` (seconds)."""
     record = read_columns(path, ("time", "clk", "vsrc", *CODE_BITS))
     instants, codes = sampled_codes(record, level)
+    if until is not None:
+        keep = instants < until
+        instants, codes = instants[keep], codes[keep]
     if len(codes) < cycles:
         raise ValueError(f"{path} holds {len(codes)} samples, fewer than {cycles}")
     instants, codes = instants[-cycles:], codes[-cycles:]

@@ -1,12 +1,16 @@
 ARCIF channel ends: large tone at codes 0 and 12 against the ideal quantizer
 * ============================================================================
-* channel_ends.sp  --  whole channel at manual codes 0 and 12
+* channel_ends.sp  --  whole channel at manual code 0, then at manual code 12
 * ============================================================================
+* One run: code 0 with a 400 mV-peak tone, then GSET and the tone step to
+* code 12 and a 25.2 mV peak, and after 14 cycles of settling a second window.
+* A second transient after `reset` is avoided, because the AGC in d_cosim
+* does not restart with the analog circuit (doc/failures.md).
 .include $ROOT/spice/arcif_core.spice
 
-.param fin=6.098e6 fclk=62e6 gain_code=0
-.param apeak={0.4/10**(gain_code/10)}
-.param tsettle=0.3u tstop={tsettle+68/fclk}
+.param fin=6.098e6 fclk=62e6
+.param apeak0=0.4 apeak12={0.4/10**1.2}
+.param tsettle=0.3u tswitch={tsettle+68/fclk+4n} tstop={tswitch+78/fclk}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -15,10 +19,10 @@ VDDA  vdda 0 {vdd}
 VDDD  vddd 0 {vddd}
 
 * ----------------------------------------------------------------------------
-* Tone through 50 Ohm a side
+* Tone through 50 Ohm a side, its amplitude stepped at tswitch
 * ----------------------------------------------------------------------------
-VSP   srcp cm  sin(0 {apeak/2} {fin} 0 0 25)
-VSN   cm   srcn sin(0 {apeak/2} {fin} 0 0 25)
+BSP   srcp cm  v = 0.5*(time < {tswitch} ? {apeak0} : {apeak12})*sin(2*pi*{fin}*time + 25*pi/180)
+BSN   cm   srcn v = 0.5*(time < {tswitch} ? {apeak0} : {apeak12})*sin(2*pi*{fin}*time + 25*pi/180)
 VCM   cm   0    0.8
 RSP   srcp inp  50
 RSN   srcn inn  50
@@ -33,10 +37,11 @@ RRS   rsd rst_n 1k
 RPD   pd    0    1k
 RM1   mode1 vddd 1k
 RM0   mode0 0    1k
-VG3   g3d 0 {vddd*(floor(gain_code/8)-2*floor(gain_code/16))}
-VG2   g2d 0 {vddd*(floor(gain_code/4)-2*floor(gain_code/8))}
-VG1   g1d 0 {vddd*(floor(gain_code/2)-2*floor(gain_code/4))}
-VG0   g0d 0 {vddd*(gain_code-2*floor(gain_code/2))}
+* GSET 0000, then 1100 at tswitch
+VG3   g3d 0 pwl(0 0 {tswitch} 0 {tswitch+200p} {vddd})
+VG2   g2d 0 pwl(0 0 {tswitch} 0 {tswitch+200p} {vddd})
+VG1   g1d 0 0
+VG0   g0d 0 0
 RG3   g3d gset3 1k
 RG2   g2d gset2 1k
 RG1   g1d gset1 1k
@@ -71,12 +76,6 @@ save clk srcp srcn code0 code1 code2 code3
 tran 50p $&tstop 0 0.5n
 linearize
 let vsrc = v(srcp) - v(srcn)
-wrdata channel_c0.dat clk vsrc code0 code1 code2 code3
-alterparam gain_code=12
-reset
-tran 50p $&tstop 0 0.5n
-linearize
-let vsrc = v(srcp) - v(srcn)
-wrdata channel_c12.dat clk vsrc code0 code1 code2 code3
+wrdata channel_ends.dat clk vsrc code0 code1 code2 code3
 .endc
 .end

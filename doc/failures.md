@@ -134,3 +134,29 @@ bench keeps the default reltol, uses KLU and trtol = 2, within 0.6 mV of 100 ps 
 ## 30. First bisection target at -1.25 V
 ngspice's compose read "-0.3601 -0.2765" as a subtraction. Negative values are now written in
 parentheses.
+
+## 31. Every whole-channel bench void in CI
+The macro top drove a 7-bit offset DAC into a VGA that still had six DAC inputs, so ngspice
+rejected the instance at every corner. The VGA now has the seventh bit (64 units) and the VGA
+bench drives it.
+
+## 32. Offset DAC range 29 mV at ss_cold
+Six bits of 0.07 uA gave 35 mV each way at tt and 29 mV at ss_cold, against 45 mV. The seventh bit
+doubles the range (71 mV at tt, 58.5 mV at ss_cold) at the same step.
+
+## 33. Channel at typical 87.5% exact
+The large-signal gain at code 6 was about 0.3 dB low: the array's outer thresholds sat 1.4% beyond
+their taps, and the VGA compresses by about 2% at the outer thresholds. A scan of the recorded
+codes against the ideal quantizer at other gains put the best agreement 0.3 dB below nominal. The
+ladder segments are now 1.4% shorter (threshold span +0.01 dB at tt), the stage-2 loads set the
+gain 0.35 dB above the degeneration ratio, and the last stage-1 arm adds 0.1 dB at code 6: 95.3%.
+
+## 34. Threshold run void at ss_cold
+The ladder settled to 0.1% only 511 ns after power-down was released, after the clock had started
+at 420 ns, so the settling measure found nothing and voided the run. The clock now starts at 620 ns.
+
+## 35. Code-12 window 12 codes off
+The large-tone bench ran code 0 and then code 12 as two transients with `reset` between them. The
+AGC in d_cosim did not restart with the analog circuit, and the second run's codes sat about 4 codes
+low; run alone, code 12 was within one code. The bench is now one transient in which GSET and the
+tone step from code 0 to code 12, with two compared windows.
