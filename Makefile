@@ -9,9 +9,19 @@ RTL     := rtl/arcif_agc.sv rtl/arcif_agc_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all agc lint test channel signoff clean
+.PHONY: all setup agc lint test channel signoff clean
 
 all: agc
+
+# ----------------------------------------------------------------------------
+# Python packages of the measurements
+# ----------------------------------------------------------------------------
+setup: $(BUILD)/.setup
+
+$(BUILD)/.setup: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # AGC for d_cosim
@@ -33,13 +43,13 @@ $(AGC_SO): $(RTL)
 lint:
 	verilator --lint-only -Wall --top-module arcif_agc_cosim $(RTL)
 
-test: lint
+test: setup lint
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------
 # Simulation and sign-off
 # ----------------------------------------------------------------------------
-channel: agc
+channel: setup agc
 	signoff sim signoff/arcif.toml channel --corner tt
 
 signoff: agc

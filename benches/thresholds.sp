@@ -77,8 +77,12 @@ save v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 * Timing
 * ----------------------------------------------------------------------------
 * The clock starts 600 ns after power-down is released, once the ladder has
-* settled at the slow corners too, and every comparator is read 7 ns after
-* its evaluating edge. Six steps of a 80 mV bracket leave 0.63 mV at most.
+* settled at the slow corners too. The input is read 1 ns before each
+* evaluating edge and every comparator 7 ns after it; a stop 10 ps before the
+* edge was lost in two of 30 samples, and the rest of the run fell through to
+* its end, so each stop is now checked and a missed one garbles the record
+* (a stop lands within one 1 ns maximum step of its time).
+* Six steps of an 80 mV bracket leave 0.63 mV at most.
 let period  = 16.129e-9
 let edge0   = 620e-9
 let cycle   = 4
@@ -91,19 +95,27 @@ shell rm -f bisect.txt
 * ----------------------------------------------------------------------------
 * The sinks set the input through the load resistors, whose value moves with
 * corner and mismatch, so the input is measured at two sink settings first.
-let when = edge0 + cycle*period - 10e-12
+let when = edge0 + cycle*period - 1e-9
 stop when time = $&when
 tran 20p 2.4u 0 1n
 let last = length(time) - 1
+let reached = time[last]
+if abs(reached - when) > 1.5e-9
+  echo "the transient stopped at $&reached s, not near $&when s" >> bisect.txt
+end
 let zero = v(inp)[last] - v(inn)[last]
 alter iinp dc = 100u
 alter iinn dc = 200u
 let cycle = cycle + 2
-let when = edge0 + cycle*period - 10e-12
+let when = edge0 + cycle*period - 1e-9
 delete all
 stop when time = $&when
 resume
 let last = length(time) - 1
+let reached = time[last]
+if abs(reached - when) > 1.5e-9
+  echo "the transient stopped at $&reached s, not near $&when s" >> bisect.txt
+end
 let slope = (v(inp)[last] - v(inn)[last] - zero) / 100e-6
 let scale = (v(xf.r14)[last] - v(xf.r00)[last]) / 0.36005
 
@@ -130,11 +142,15 @@ while k <= 15
     alter iinp dc = $&sinkp
     alter iinn dc = $&sinkn
 
-    let when = edge0 + cycle*period - 10e-12
+    let when = edge0 + cycle*period - 1e-9
     delete all
     stop when time = $&when
     resume
     let last = length(time) - 1
+    let reached = time[last]
+    if abs(reached - when) > 1.5e-9
+      echo "the transient stopped at $&reached s, not near $&when s" >> bisect.txt
+    end
     let input = 1000*(v(inp)[last] - v(inn)[last])
 
     let when = edge0 + cycle*period + decided
@@ -142,6 +158,10 @@ while k <= 15
     stop when time = $&when
     resume
     let last = length(time) - 1
+    let reached = time[last]
+    if abs(reached - when) > 1.5e-9
+      echo "the transient stopped at $&reached s, not near $&when s" >> bisect.txt
+    end
     set name = "$&k"
     let decision = v(t{$name})[last] gt 0.5*v(vflash)[0]
     echo "$&k $&step $&input $&decision" >> bisect.txt

@@ -65,7 +65,9 @@ Xload2pb VDDA OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=23.10  $ two units, 0.
 Xload2na VDDA OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=23.10  $ two units, 0.42 V drop, gain 0.35 dB up against compression
 Xload2nb VDDA OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=23.10  $ two units, 0.42 V drop, gain 0.35 dB up against compression
 
-* degeneration, each switch adds one branch in parallel
+* degeneration, each switch adds one branch in parallel; codes 10 to 12 are
+* raised by 0.12 dB a step, which centres code 12 over the corners (it falls
+* 0.87 dB from ff_hot to ss_hot, vga_ac)
 Xbase2   src2p   src2n   VSS sky130_fd_pr__res_high_po w=2.85 l=35.42  $ 4.18 kOhm, sets 0 dB
 Xarm2p_0 src2p   arm2p_0 VSS sky130_fd_pr__res_high_po w=2.85 l=52.66  $ 6.14 kOhm half, step to 2 dB
 Xarm2n_0 arm2n_0 src2n   VSS sky130_fd_pr__res_high_po w=2.85 l=52.66  $ 6.14 kOhm half, step to 2 dB
@@ -73,20 +75,20 @@ Xarm2p_1 src2p   arm2p_1 VSS sky130_fd_pr__res_high_po w=2.85 l=37.14  $ 4.37 kO
 Xarm2n_1 arm2n_1 src2n   VSS sky130_fd_pr__res_high_po w=2.85 l=37.14  $ 4.37 kOhm half, step to 4 dB
 Xarm2p_2 src2p   arm2p_2 VSS sky130_fd_pr__res_high_po w=2.85 l=25.11  $ 3.00 kOhm half, step to 6 dB
 Xarm2n_2 arm2n_2 src2n   VSS sky130_fd_pr__res_high_po w=2.85 l=25.11  $ 3.00 kOhm half, step to 6 dB
-Xarm2p_3 src2p   arm2p_3 VSS sky130_fd_pr__res_high_po w=2.85 l=15.85  $ 1.95 kOhm half, step to 8 dB
-Xarm2n_3 arm2n_3 src2n   VSS sky130_fd_pr__res_high_po w=2.85 l=15.85  $ 1.95 kOhm half, step to 8 dB
-Xarm2p_4 src2p   arm2p_4 VSS sky130_fd_pr__res_high_po w=2.85 l=8.95   $ 1.16 kOhm half, step to 10 dB
-Xarm2n_4 arm2n_4 src2n   VSS sky130_fd_pr__res_high_po w=2.85 l=8.95   $ 1.16 kOhm half, step to 10 dB
-Xarm2p_5 src2p   arm2p_5 VSS sky130_fd_pr__res_high_po w=2.85 l=4.01   $ 0.60 kOhm half, step to 12 dB
-Xarm2n_5 arm2n_5 src2n   VSS sky130_fd_pr__res_high_po w=2.85 l=4.01   $ 0.60 kOhm half, step to 12 dB
+Xarm2p_3 src2p   arm2p_3 VSS sky130_fd_pr__res_high_po w=2.85 l=14.61  $ 1.81 kOhm half, step to 8 dB plus 0.12 dB
+Xarm2n_3 arm2n_3 src2n   VSS sky130_fd_pr__res_high_po w=2.85 l=14.61  $ 1.81 kOhm half, step to 8 dB plus 0.12 dB
+Xarm2p_4 src2p   arm2p_4 VSS sky130_fd_pr__res_high_po w=2.85 l=7.78   $ 1.03 kOhm half, step to 10 dB plus 0.23 dB
+Xarm2n_4 arm2n_4 src2n   VSS sky130_fd_pr__res_high_po w=2.85 l=7.78   $ 1.03 kOhm half, step to 10 dB plus 0.23 dB
+Xarm2p_5 src2p   arm2p_5 VSS sky130_fd_pr__res_high_po w=2.85 l=3.05   $ 0.49 kOhm half, step to 12 dB plus 0.35 dB
+Xarm2n_5 arm2n_5 src2n   VSS sky130_fd_pr__res_high_po w=2.85 l=3.05   $ 0.49 kOhm half, step to 12 dB plus 0.35 dB
 
 * gain switches at the branch midpoints
 Xswitch2_0 arm2p_0 S2_0 arm2n_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ under 4% of its branch at ss_hot
 Xswitch2_1 arm2p_1 S2_1 arm2n_1 VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58      $ under 4% of its branch at ss_hot
 Xswitch2_2 arm2p_2 S2_2 arm2n_2 VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58      $ under 4% of its branch at ss_hot
-Xswitch2_3 arm2p_3 S2_3 arm2n_3 VSS sky130_fd_pr__nfet_01v8_lvt w=22 l=0.35 ad=6.38 as=6.38 pd=44.58 ps=44.58      $ under 4% of its branch at ss_hot
-Xswitch2_4 arm2p_4 S2_4 arm2n_4 VSS sky130_fd_pr__nfet_01v8_lvt w=38 l=0.35 ad=11.02 as=11.02 pd=76.58 ps=76.58    $ under 4% of its branch at ss_hot
-Xswitch2_5 arm2p_5 S2_5 arm2n_5 VSS sky130_fd_pr__nfet_01v8_lvt w=75 l=0.35 ad=21.75 as=21.75 pd=150.58 ps=150.58  $ under 4% of its branch at ss_hot
+Xswitch2_3 arm2p_3 S2_3 arm2n_3 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ under 4% of its branch at ss_hot
+Xswitch2_4 arm2p_4 S2_4 arm2n_4 VSS sky130_fd_pr__nfet_01v8_lvt w=43 l=0.35 ad=12.47 as=12.47 pd=86.58 ps=86.58    $ under 4% of its branch at ss_hot
+Xswitch2_5 arm2p_5 S2_5 arm2n_5 VSS sky130_fd_pr__nfet_01v8_lvt w=91 l=0.35 ad=26.39 as=26.39 pd=182.58 ps=182.58  $ under 4% of its branch at ss_hot
 
 * ----------------------------------------------------------------------------
 * Offset DAC

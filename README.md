@@ -29,16 +29,14 @@ RESULTS_TABLE
 
 The project needs the chip machine's tools on PATH (ngspice 45, Verilator, Yosys, Magic, Netgen,
 KLayout) with the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the
-project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that
-everything failing stands in signoff/pending.
+project's sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` is not: it
+means that everything failing stands in signoff/pending.
 
-Two commands set up and run the channel at typical on a fresh machine:
+Two commands set up and run it on a fresh machine. The first installs the Python packages, builds
+the AGC for d_cosim and runs the whole channel at typical (about 8 minutes of one core); the second
+installs the packages, lints the RTL and runs the tests of the measurement package:
 
-    python3 -m pip install -r requirements.txt && make agc
     make channel
-
-The tests (RTL lint and the measurement package) run with:
-
     make test
 
 CI runs `.ci/run`, which installs what it uses, builds the AGC from source, runs `make test`, prints
@@ -56,7 +54,7 @@ The table below lists where each part lives.
 | arcif/ | measurements: Lloyd–Max thresholds, quantizer, delay fit, code comparison, bisection, wake-up time |
 | tests/ | pytest tests of the measurements |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review record and design failures |
+| doc/ | design review record, design failures, and the attempts on rows out of reach (doc/attempts/) |
 
 ## 4. Interfaces
 

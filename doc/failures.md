@@ -160,3 +160,15 @@ The large-tone bench ran code 0 and then code 12 as two transients with `reset` 
 AGC in d_cosim did not restart with the analog circuit, and the second run's codes sat about 4 codes
 low; run alone, code 12 was within one code. The bench is now one transient in which GSET and the
 tone step from code 0 to code 12, with two compared windows.
+
+## 36. Two of 30 threshold samples void
+In samples 10 and 20 the stop 10 ps before a clock edge, where each bisection read its input, was
+missed after the first probe; the transient then ran to its end and every later probe read the same
+input, so the bisections ended at their brackets. The input is now read 1 ns before the edge, and
+every stop is checked: one that lands more than 1.5 ns from its time writes a line that the post
+script rejects. Both samples then gave 7.1 and 12.2 mV.
+
+## 37. Code-12 gain 23.17 dB at ss_hot
+The gain at code 12 spread 0.87 dB over the corners (ff_hot highest, ss_hot lowest) and sat low at
+tt, so ss_hot fell under 23.5 dB. Codes 10 to 12 are now raised by 0.12 dB a step (shorter arms and
+wider switches in stage 2): 23.55 to 24.42 dB over the corners, step error at most 0.09 dB.

@@ -24,3 +24,7 @@ A 1% figure needs the modulation below about 20%: a load whose DC current does n
 resistor (PMOS current-source loads with common-mode feedback, so the resistor can be two to three
 times larger), or a third stage. Both change the architecture and the power budget, and need the
 same review. Until then the row stays in signoff/pending with its best figure.
+
+The design as built (codes 10 to 12 raised by 0.12 dB a step to centre code 12 over the corners)
+measures 2.03% at ff_hot, 2.79% at ss_hot, 3.13% at tt and 5.86% at ss_cold, all at code 12
+(vga_ac at the four corners).
