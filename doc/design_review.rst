@@ -163,7 +163,7 @@ The table lists every finding in the order it was raised.
      - medium
      - Bisection thresholds, coarse maximum steps, short fault benches.
      - CI wall time printed by .ci/run and recorded in the README
-     - 8 cores yes; 2 cores not measured
+     - yes; 31.9 min on 8 cores, over the 30-minute aim (signoff/pending)
    * - R22
      - A +-31 mV DAC covers 2 to 4 sigma of the stage-1 offset and no upstream offset.
      - low
@@ -222,7 +222,53 @@ prints the DAC sign and step at every corner. R25 was worked by hand: 552 sample
 target power and 1496 at 1.12 average to 0.82 of it, -0.9 dB, inside the 1.5 dB row, while the level
 at sample 2048 is 19.5 dB low.
 
-4. Lesser findings
+4. Runs of the first cut
+========================
+
+The runs below are the benches of ``signoff run signoff/arcif.toml`` in ``.ci/run`` on a clean clone
+(commit 58dcbe8, 2026-12-20), all on transistor-level schematics at the four corners unless a row
+names fewer. No layout is drawn, so no figure here is extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Finding
+     - Run
+     - Result
+   * - R1
+     - vga_ac at code 12, loaded by the array in reset and the estimated wiring
+     - 61.4 to 79.5 MHz; stage-1 pole 95 to 123 MHz (under the 150 MHz of the fix, yet the row
+       holds), stage-2 pole 105 to 139 MHz
+   * - R2, R19
+     - thresholds, 30 samples at tt, array driven through a VGA-like output
+     - worst 13.5 mV against 20 mV; offset sigma about 3.5 mV; flash 1.11 mW at tt
+   * - R4, R11
+     - wakeup, one run with a power-down with the clock running and one with it stopped
+     - 165 to 230 ns; gain code unchanged in both
+   * - R5, R12
+     - vga_ac, every code, and at VDDA 1.98 V with VDDD 1.62 V
+     - code 0 -0.11 to +0.24 dB, code 12 23.55 to 24.42 dB, step error at most 0.19 dB
+   * - R8, R18
+     - vga_ac compression at 180 mV per gate at every corner; channel at tt
+     - 2.0 to 5.9%, unmet (doc/attempts/vga_compression/); channel 96.1% exact at tt
+   * - R9, R21
+     - thresholds by bisection (6 steps a comparator, 90 cycles); CI wall time
+     - 1912 s on 8 cores; 2 cores as recorded in README.md
+   * - R13, R16
+     - bias span error; thresholds absolute span at every corner
+     - -0.04 to +0.06 dB; -0.02 to +0.07 dB
+   * - R15
+     - powerdown with the clock running
+     - 0.018 uA
+   * - R17
+     - channel_ends, large tone at codes 0 and 12
+     - within one code at every corner
+   * - R20
+     - thresholds ladder settling from power-down; wakeup
+     - ladder within 0.1% after 281 to 511 ns; wake-up as above
+
+5. Lesser findings
 ==================
 
 The lesser findings were taken into the design as follows.
