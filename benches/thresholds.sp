@@ -82,7 +82,7 @@ save v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 * edge was lost in two of 30 samples, and the rest of the run fell through to
 * its end, so each stop is now checked and a missed one garbles the record
 * (a stop lands within one 1 ns maximum step of its time).
-* Six steps of an 80 mV bracket leave 0.63 mV at most.
+* Five steps of an 80 mV bracket leave 1.25 mV at most.
 let period  = 16.129e-9
 let edge0   = 620e-9
 let cycle   = 4
@@ -134,7 +134,7 @@ while k <= 15
   let low  = target - 0.04
   let high = target + 0.04
   let step = 1
-  while step <= 6
+  while step <= 5
     let probe = (low + high) / 2
     let sink  = (probe - zero) / slope
     let sinkp = 150e-6 - sink/2

@@ -172,3 +172,9 @@ script rejects. Both samples then gave 7.1 and 12.2 mV.
 The gain at code 12 spread 0.87 dB over the corners (ff_hot highest, ss_hot lowest) and sat low at
 tt, so ss_hot fell under 23.5 dB. Codes 10 to 12 are now raised by 0.12 dB a step (shorter arms and
 wider switches in stage 2): 23.55 to 24.42 dB over the corners, step error at most 0.09 dB.
+
+## 38. CI over 30 minutes on 8 cores
+.ci/run took 1912 s on 8 cores: 230 core-minutes of simulation, 56% of them in the 30-sample
+threshold run, and the four large-tone runs started last, so for the final five minutes half the
+cores stood idle. The bisection now takes five steps a comparator (1.25 mV at most, against a
+20 mV row), and the large-tone rows come first among the project rows so their runs start earlier.
