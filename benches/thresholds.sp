@@ -78,10 +78,11 @@ save v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 * ----------------------------------------------------------------------------
 * The clock starts 600 ns after power-down is released, once the ladder has
 * settled at the slow corners too. The input is read 1 ns before each
-* evaluating edge and every comparator 7 ns after it; a stop 10 ps before the
-* edge was lost in two of 30 samples, and the rest of the run fell through to
-* its end, so each stop is now checked and a missed one garbles the record
-* (a stop lands within one 1 ns maximum step of its time).
+* evaluating edge and every comparator 7 ns after it. A stop on "time = T"
+* was now and then passed over, and the run fell through to its end (one or
+* two samples in 30), so each stop is on "time > T", at the first step past
+* T, and is checked: one that lands more than 1.5 ns late (a maximum step is
+* 1 ns) garbles the record, which the post script rejects.
 * Five steps of an 80 mV bracket leave 1.25 mV at most.
 let period  = 16.129e-9
 let edge0   = 620e-9
@@ -96,7 +97,7 @@ shell rm -f bisect.txt
 * The sinks set the input through the load resistors, whose value moves with
 * corner and mismatch, so the input is measured at two sink settings first.
 let when = edge0 + cycle*period - 1e-9
-stop when time = $&when
+stop when time > $&when
 tran 20p 2.4u 0 1n
 let last = length(time) - 1
 let reached = time[last]
@@ -109,7 +110,7 @@ alter iinn dc = 200u
 let cycle = cycle + 2
 let when = edge0 + cycle*period - 1e-9
 delete all
-stop when time = $&when
+stop when time > $&when
 resume
 let last = length(time) - 1
 let reached = time[last]
@@ -144,7 +145,7 @@ while k <= 15
 
     let when = edge0 + cycle*period - 1e-9
     delete all
-    stop when time = $&when
+    stop when time > $&when
     resume
     let last = length(time) - 1
     let reached = time[last]
@@ -155,7 +156,7 @@ while k <= 15
 
     let when = edge0 + cycle*period + decided
     delete all
-    stop when time = $&when
+    stop when time > $&when
     resume
     let last = length(time) - 1
     let reached = time[last]
@@ -185,7 +186,7 @@ end
 * servo together.
 let when = edge0 + cycle*period
 delete all
-stop when time = $&when
+stop when time > $&when
 resume
 let stop = when
 meas tran flash_current avg i(vfl) from=$&first to=$&stop

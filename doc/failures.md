@@ -178,3 +178,9 @@ wider switches in stage 2): 23.55 to 24.42 dB over the corners, step error at mo
 threshold run, and the four large-tone runs started last, so for the final five minutes half the
 cores stood idle. The bisection now takes five steps a comparator (1.25 mV at most, against a
 20 mV row), and the large-tone rows come first among the project rows so their runs start earlier.
+
+## 39. Threshold sample void again after the stops moved
+With reads 1 ns before the edge, sample 20 lost a stop on "time = T" later in its run; the check of
+failure 36 caught it and voided the run instead of reporting a wrong threshold. Stops are now on
+"time > T", which stops at the first step past T; samples 15 and 20 then gave 13.47 and 12.26 mV,
+as before.
