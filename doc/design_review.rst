@@ -163,7 +163,7 @@ The table lists every finding in the order it was raised.
      - medium
      - Bisection thresholds, coarse maximum steps, short fault benches.
      - CI wall time printed by .ci/run and recorded in the README
-     - yes; 31.9 min on 8 cores, over the 30-minute aim (signoff/pending)
+     - 8 cores yes, 32.2 min, over the 30-minute aim; 2 cores not measured (signoff/pending)
    * - R22
      - A +-31 mV DAC covers 2 to 4 sigma of the stage-1 offset and no upstream offset.
      - low
@@ -226,7 +226,7 @@ at sample 2048 is 19.5 dB low.
 ========================
 
 The runs below are the benches of ``signoff run signoff/arcif.toml`` in ``.ci/run`` on a clean clone
-(commit 58dcbe8, 2026-12-20), all on transistor-level schematics at the four corners unless a row
+(commit 8d93be6, 2026-12-20), all on transistor-level schematics at the four corners unless a row
 names fewer. No layout is drawn, so no figure here is extracted.
 
 .. list-table::
@@ -253,11 +253,11 @@ names fewer. No layout is drawn, so no figure here is extracted.
      - vga_ac compression at 180 mV per gate at every corner; channel at tt
      - 2.0 to 5.9%, unmet (doc/attempts/vga_compression/); channel 96.1% exact at tt
    * - R9, R21
-     - thresholds by bisection (6 steps a comparator, 90 cycles); CI wall time
-     - 1912 s on 8 cores; 2 cores as recorded in README.md
+     - thresholds by bisection (5 steps a comparator, 75 cycles); CI wall time
+     - 1931 s on 8 cores, over the 30-minute aim; 2 cores not measured (signoff/pending)
    * - R13, R16
      - bias span error; thresholds absolute span at every corner
-     - -0.04 to +0.06 dB; -0.02 to +0.07 dB
+     - -0.04 to +0.06 dB; -0.02 to +0.08 dB
    * - R15
      - powerdown with the clock running
      - 0.018 uA

@@ -24,7 +24,7 @@ gain code in VDDD registers, and delivers valid codes within 1 us of waking.
 ## 1. Results
 
 Every figure below is from a transistor-level schematic run (no layout is drawn or extracted yet),
-made by `.ci/run` on a clean clone of commit 58dcbe8 on 2026-12-20, 8 cores. The main table is
+made by `.ci/run` on a clean clone of commit 8d93be6 on 2026-12-20, 8 cores, with an empty HOME. The main table is
 generated: it is `build/signoff/arcif/spec/table.md` as `signoff run signoff/arcif.toml` wrote it,
 copied unchanged. "Where" names the corner (or mismatch sample) of the worst value; Least and
 Greatest span the corners. Rows "not measured" belong to parts not built yet; they and the unmet
@@ -36,7 +36,7 @@ compression row stand in signoff/pending. The words in brackets in the first col
 | Active power, 62 MHz, mid gain (transistors) | at most 2.4 | 2.0042 | mW | tt | 2.0042 | 2.0042 | met on the schematic |
 | Power-down VDDA current, 27 C, clock stopped (transistors) | at most 1 | 0.01299 | uA | tt | 0.01299 | 0.01299 | met on the schematic |
 | Wake-up to codes within one code of steady state for 16 samples, bias start-up included (transistors) | at most 1000 | 229.91 | ns | tt | 165.39 | 229.91 | met on the schematic |
-| Worst threshold error against its design fraction of the measured outer span, mismatch run (extracted) | at most 20 | 13.466 | mV | tt sample 15 | 4.0511 | 13.466 | met on the schematic |
+| Worst threshold error against its design fraction of the measured outer span, mismatch run (extracted) | at most 20 | 13.475 | mV | tt sample 15 | 3.3844 | 13.475 | met on the schematic |
 | VGA bandwidth at 24 dB, loaded by the extracted array (transistors) | at least 40 | 61.37 | MHz | ss_hot | 61.37 | 79.47 | met on the schematic |
 | Largest deviation of an adjacent gain step from 2 dB (transistors) | at most 0.5 | 0.090658 | dB | ss_hot | 0.059595 | 0.090658 | met on the schematic |
 | Comparator-input rms error from 150 mV, 2048 samples after a 20 dB input step (model) | at most 1.5 |  | dB |  |  |  | not measured |
@@ -54,6 +54,8 @@ compression row stand in signoff/pending. The words in brackets in the first col
 | Worst setup slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations left by the stock flow | at most 0 |  | violations |  |  |  | not measured |
+| Large tone at code 0: largest code error against the ideal quantizer | at most 1 | 1 | codes | tt | 1 | 1 | met on the schematic |
+| Large tone at code 12: largest code error against the ideal quantizer | at most 1 | 1 | codes | tt | 1 | 1 | met on the schematic |
 | Span of the reference current into a ladder replica, against 360.1 mV (schematic) | at least -0.3, at most 0.3 | 0.056174 | dB | ss_hot | -0.040221 | 0.056174 | met on the schematic |
 | Start-up circuit current, settled and running | at most 0.01 | 2.3923e-05 | uA | ff_hot | 3.24e-06 | 2.3923e-05 | met on the schematic |
 | Start-up circuit current in power-down | at most 0.01 | 1.5948e-08 | uA | ff_hot | 4.5535e-16 | 1.5948e-08 | met on the schematic |
@@ -65,9 +67,7 @@ compression row stand in signoff/pending. The words in brackets in the first col
 | Raising the offset DAC code raises OUTP - OUTN, as the AGC assumes | at least 1, at most 1 | 1 | sign | tt | 1 | 1 | met on the schematic |
 | Offset DAC step at the stage-1 output | at most 1.5 | 1.3668 | mV | ff_hot | 0.91978 | 1.3668 | met on the schematic |
 | Offset DAC range each way at the stage-1 output | at least 45 | 58.406 | mV | ss_cold | 58.406 | 86.792 | met on the schematic |
-| Absolute outer span of the VGA-driven array against 720.2 mV | at least -0.3, at most 0.3 | 0.067865 | dB | ss_cold | -0.019214 | 0.067865 | met on the schematic |
-| Large tone at code 0: largest code error against the ideal quantizer | at most 1 | 1 | codes | tt | 1 | 1 | met on the schematic |
-| Large tone at code 12: largest code error against the ideal quantizer | at most 1 | 1 | codes | tt | 1 | 1 | met on the schematic |
+| Absolute outer span of the VGA-driven array against 720.2 mV | at least -0.3, at most 0.3 | 0.08315 | dB | ss_cold | -0.019523 | 0.08315 | met on the schematic |
 | Power-down VDDA current with the clock left running | at most 1 | 0.018218 | uA | tt | 0.018218 | 0.018218 | met on the schematic |
 | Gain code after wake-up against before power-down, clock running and stopped | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 
@@ -86,8 +86,8 @@ Every code error at every corner is within one code, as the rows ask, but the ex
 (doc/attempts/vga_compression/), which the present load-drop budget cannot bring to 1%.
 
 The 30-sample threshold run (tt, fixed seeds) gave a worst threshold error of 13.5 mV (sample 15),
-an offset sigma of 3.47 mV averaged over the samples (a straight-line residual of each sample's 15
-thresholds), and absolute span errors of -0.59 to +0.33 dB under mismatch.
+an offset sigma of 3.5 mV averaged over the samples (a straight-line residual of each sample's 15
+thresholds), and absolute span errors of -0.57 to +0.33 dB under mismatch.
 
 ## 2. Getting started
 
@@ -143,6 +143,8 @@ The AGC runs inside ngspice through d_cosim (Verilator, built by `make agc`). Th
 supply current in that simulation, so `channel.power_mw` holds the transistor circuits alone: the
 analog blocks, the switch-gate buffers, the clock gate and buffer.
 
-CI time: `.ci/run` on a clean clone took 1912 s (31.9 min) on 8 cores on 2026-12-20, over the
-30-minute aim. Its simulations took 230 core-minutes, 56% of them in the 30-sample threshold run
-(run times read from the run folders). CI_TWO_CORES
+CI time: `.ci/run` on a clean clone took 1931 s (32.2 min) on 8 cores on 2026-12-20, over the
+30-minute aim; the two runs before it took 1912 and 1913 s. Its simulations take about 245
+core-minutes under that load, over half of them in the 30-sample threshold run (run times read
+from the run folders). CI on 2 cores was not measured: at the same rate it would need about two
+hours, at the 120-minute limit, so both times stand in signoff/pending.

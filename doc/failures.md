@@ -178,6 +178,7 @@ wider switches in stage 2): 23.55 to 24.42 dB over the corners, step error at mo
 threshold run, and the four large-tone runs started last, so for the final five minutes half the
 cores stood idle. The bisection now takes five steps a comparator (1.25 mV at most, against a
 20 mV row), and the large-tone rows come first among the project rows so their runs start earlier.
+Neither brought CI under 30 minutes (1913 and 1931 s); the time stays open in signoff/pending.
 
 ## 39. Threshold sample void again after the stops moved
 With reads 1 ns before the edge, sample 20 lost a stop on "time = T" later in its run; the check of
