@@ -6,7 +6,7 @@ import numpy as np
 
 from .codes import agreement, fit_delay
 from .records import read_columns
-from .sampling import bits_to_codes, edges, sample
+from .sampling import codes_at, edges
 
 CODE_BITS = ("code0", "code1", "code2", "code3")
 # The comparators may decide up to half a period after the rising edge.
@@ -19,9 +19,7 @@ def sampled_codes(record, level):
     rising = edges(record["time"], record["clk"], level, rising=True)
     if len(rising) < 3:
         raise ValueError("the record holds fewer than three clock edges")
-    instants, reads = rising[:-1], rising[1:] - 0.5e-9
-    bits = [sample(record["time"], record[name], reads) for name in CODE_BITS]
-    return instants, bits_to_codes(bits, level)
+    return rising[:-1], codes_at(record, CODE_BITS, rising[1:] - 0.5e-9, level)
 
 
 def compare(path, gain_code, cycles, level, until=None):

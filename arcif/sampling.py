@@ -32,3 +32,9 @@ def bits_to_codes(bit_waves, level):
     for weight, wave in enumerate(bit_waves):
         codes += (np.asarray(wave) > level).astype(int) << weight
     return codes
+
+
+def codes_at(record, names, instants, level):
+    """Unsigned codes of the logic waveforms `names` (least significant bit
+    first) of a record, read at the given instants."""
+    return bits_to_codes([sample(record["time"], record[name], instants) for name in names], level)

@@ -11,7 +11,7 @@ import numpy as np
 
 from .codes import wake_index
 from .records import read_columns
-from .sampling import bits_to_codes, edges, sample
+from .sampling import codes_at, edges
 
 NAMES = ("time", "clk", "pd", "valid", "code0", "code1", "code2", "code3",
          "gain0", "gain1", "gain2", "gain3")
@@ -27,8 +27,8 @@ def _read(path, level, period):
         raise ValueError(f"{path} holds fewer than three clock edges")
     rising = rising[rising + period - 0.5e-9 <= record["time"][-1]]
     reads = rising + period - 0.5e-9
-    codes = bits_to_codes([sample(record["time"], record[f"code{k}"], reads) for k in range(4)], level)
-    gains = bits_to_codes([sample(record["time"], record[f"gain{k}"], reads) for k in range(4)], level)
+    codes = codes_at(record, NAMES[4:8], reads, level)
+    gains = codes_at(record, NAMES[8:12], reads, level)
     return record, rising, codes, gains
 
 

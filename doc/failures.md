@@ -1,6 +1,8 @@
 # ARCIF design failures
 
-Each entry is a failure met while designing, with its cause and the fix now in the design.
+Each entry is a failure met while designing, with its cause and the fix now in the design. Every
+figure is from a schematic (transistor-level) simulation; entries 31 on name the bench and corner
+that gave theirs.
 
 ## 1. Manual gain never applied when hold followed reset
 The wake-up bench set manual code 6 and then switched to hold 300 ns after reset. The gain stayed at
@@ -141,24 +143,26 @@ rejected the instance at every corner. The VGA now has the seventh bit (64 units
 bench drives it.
 
 ## 32. Offset DAC range 29 mV at ss_cold
-Six bits of 0.07 uA gave 35 mV each way at tt and 29 mV at ss_cold, against 45 mV. The seventh bit
-doubles the range (71 mV at tt, 58.5 mV at ss_cold) at the same step.
+Six bits of 0.07 uA gave 35 mV each way at tt and 29 mV at ss_cold (vga_ac), against 45 mV. The
+seventh bit doubles the range (71 mV at tt, 58.5 mV at ss_cold, vga_ac) at the same step.
 
 ## 33. Channel at typical 87.5% exact
-The large-signal gain at code 6 was about 0.3 dB low: the array's outer thresholds sat 1.4% beyond
+The channel bench at tt gave 87.5%. The large-signal gain at code 6 was about 0.3 dB low: the array's outer thresholds sat 1.4% beyond
 their taps, and the VGA compresses by about 2% at the outer thresholds. A scan of the recorded
 codes against the ideal quantizer at other gains put the best agreement 0.3 dB below nominal. The
 ladder segments are now 1.4% shorter (threshold span +0.01 dB at tt), the stage-2 loads set the
-gain 0.35 dB above the degeneration ratio, and the last stage-1 arm adds 0.1 dB at code 6: 95.3%.
+gain 0.35 dB above the degeneration ratio, and the last stage-1 arm adds 0.1 dB at code 6: 95.3%
+(channel, tt). The gain offsets compensate the compression; they do not cure it (row
+vga_compression, still open).
 
 ## 34. Threshold run void at ss_cold
-The ladder settled to 0.1% only 511 ns after power-down was released, after the clock had started
+In the thresholds bench at ss_cold the ladder settled to 0.1% only 511 ns after power-down was released, after the clock had started
 at 420 ns, so the settling measure found nothing and voided the run. The clock now starts at 620 ns.
 
 ## 35. Code-12 window 12 codes off
 The large-tone bench ran code 0 and then code 12 as two transients with `reset` between them. The
 AGC in d_cosim did not restart with the analog circuit, and the second run's codes sat about 4 codes
-low; run alone, code 12 was within one code. The bench is now one transient in which GSET and the
+low (channel_ends, tt); run alone, code 12 was within one code. The bench is now one transient in which GSET and the
 tone step from code 0 to code 12, with two compared windows.
 
 ## 36. Two of 30 threshold samples void
@@ -171,7 +175,8 @@ script rejects. Both samples then gave 7.1 and 12.2 mV.
 ## 37. Code-12 gain 23.17 dB at ss_hot
 The gain at code 12 spread 0.87 dB over the corners (ff_hot highest, ss_hot lowest) and sat low at
 tt, so ss_hot fell under 23.5 dB. Codes 10 to 12 are now raised by 0.12 dB a step (shorter arms and
-wider switches in stage 2): 23.55 to 24.42 dB over the corners, step error at most 0.09 dB.
+wider switches in stage 2): 23.55 to 24.42 dB over the corners, step error at most 0.09 dB (vga_ac at
+the four corners).
 
 ## 38. CI over 30 minutes on 8 cores
 .ci/run took 1912 s on 8 cores: 230 core-minutes of simulation, 56% of them in the 30-sample
