@@ -163,7 +163,7 @@ The table lists every finding in the order it was raised.
      - medium
      - Bisection thresholds, coarse maximum steps, short fault benches.
      - CI wall time printed by .ci/run and recorded in the README
-     - 8 cores yes, 32.2 min, over the 30-minute aim; 2 cores not measured (signoff/pending)
+     - 8 cores yes, 28.5 to 32.2 min; 2 cores not measured (signoff/pending)
    * - R22
      - A +-31 mV DAC covers 2 to 4 sigma of the stage-1 offset and no upstream offset.
      - low
@@ -254,7 +254,8 @@ names fewer. No layout is drawn, so no figure here is extracted.
      - 2.0 to 5.9%, unmet (doc/attempts/vga_compression/); channel 96.1% exact at tt
    * - R9, R21
      - thresholds by bisection (5 steps a comparator, 75 cycles); CI wall time
-     - 1931 s on 8 cores, over the 30-minute aim; 2 cores not measured (signoff/pending)
+     - 1712 to 1931 s on 8 cores over four runs, about the 30-minute aim; 2 cores not measured
+       (signoff/pending)
    * - R13, R16
      - bias span error; thresholds absolute span at every corner
      - -0.04 to +0.06 dB; -0.02 to +0.08 dB

@@ -24,7 +24,8 @@ gain code in VDDD registers, and delivers valid codes within 1 us of waking.
 ## 1. Results
 
 Every figure below is from a transistor-level schematic run (no layout is drawn or extracted yet),
-made by `.ci/run` on a clean clone of commit 8d93be6 on 2026-12-20, 8 cores, with an empty HOME. The main table is
+made by `.ci/run` on a clean clone of commit 8d93be6 on 2026-12-20, 8 cores, with an empty HOME; the
+run on commit bbb5696 (same circuits and benches) gave the same table. The main table is
 generated: it is `build/signoff/arcif/spec/table.md` as `signoff run signoff/arcif.toml` wrote it,
 copied unchanged. "Where" names the corner (or mismatch sample) of the worst value; Least and
 Greatest span the corners. Rows "not measured" belong to parts not built yet; they and the unmet
@@ -144,8 +145,8 @@ The AGC runs inside ngspice through d_cosim (Verilator, built by `make agc`). Th
 supply current in that simulation, so `channel.power_mw` holds the transistor circuits alone: the
 analog blocks, the switch-gate buffers, the clock gate and buffer.
 
-CI time: `.ci/run` on a clean clone took 1931 s (32.2 min) on 8 cores on 2026-12-20, over the
-30-minute aim; the two runs before it took 1912 and 1913 s. Its simulations take about 245
-core-minutes under that load, over half of them in the 30-sample threshold run (run times read
-from the run folders). CI on 2 cores was not measured: at the same rate it would need about two
-hours, at the 120-minute limit, so both times stand in signoff/pending.
+CI time: `.ci/run` on a clean clone took 1712 s (28.5 min) on 8 cores on commit bbb5696, and 1912,
+1913 and 1931 s in the three runs before it on 2026-12-20, so the 30-minute aim is not held with
+margin. Its simulations take about 245 core-minutes, over half of them in the 30-sample threshold
+run (run times read from the run folders). CI on 2 cores was not measured: at the same rate it
+would need about two hours, at the 120-minute limit, so both times stand in signoff/pending.
