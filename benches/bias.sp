@@ -12,18 +12,16 @@ arcif_bias testbench
 VDDA  vdda   0      {vdd}
 VPD   pdsrc  0      pwl(0 {vdd} 1u {vdd} 1.001u 0)
 RPD   pdsrc  pd     1k
-XA    vdda   0      pd     a1     a2     a3     a4     ar     arcif_bias
+XA    vdda   0      pd     a1     a2     a3     ar     arcif_bias
 
 * Consumer diodes, each behind a current probe
 VA1   a1     la1    0
 VA2   a2     la2    0
 VA3   a3     la3    0
-VA4   a4     la4    0
 VAR   ar     lar    0
 XLA1  la1    la1    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLA2  la2    la2    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLA3  la3    la3    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLA4  la4    la4    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLAR  lar    lar    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
@@ -34,41 +32,36 @@ XLAR  lar    lar    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.1
 VDDB  vddb   0      pwl(0 0 20u {vdd})
 VPDB  pdbsrc 0      pwl(0 0 25u 0 25.001u {vdd} 27u {vdd} 27.001u 0)
 RPDB  pdbsrc pdb    1k
-XB    vddb   0      pdb    b1     b2     b3     b4     br     arcif_bias
+XB    vddb   0      pdb    b1     b2     b3     br     arcif_bias
 VB1   b1     lb1    0
 VB2   b2     lb2    0
 VB3   b3     lb3    0
-VB4   b4     lb4    0
 VBR   br     lbr    0
 XLB1  lb1    lb1    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLB2  lb2    lb2    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLB3  lb3    lb3    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLB4  lb4    lb4    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLBR  lbr    lbr    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 VDDC  vddc   0      pwl(0 0 10m {vdd})
 VPDC  pdcsrc 0      pwl(0 0 10.005m 0 10.00501m {vdd} 10.007m {vdd} 10.00701m 0)
 RPDC  pdcsrc pdc    1k
-XC    vddc   0      pdc    c1     c2     c3     c4     cr     arcif_bias
+XC    vddc   0      pdc    c1     c2     c3     cr     arcif_bias
 VC1   c1     lc1    0
 VC2   c2     lc2    0
 VC3   c3     lc3    0
-VC4   c4     lc4    0
 VCR   cr     lcr    0
 XLC1  lc1    lc1    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLC2  lc2    lc2    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLC3  lc3    lc3    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLC4  lc4    lc4    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLCR  lcr    lcr    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Span loop, running from the operating point
 * ------------------------------------------------------------------------------
 VDDL  vddl   0      {vdd}
-XD    vddl   0      0      d1     d2     d3     d4     dr     arcif_bias
+XD    vddl   0      0      d1     d2     d3     dr     arcif_bias
 XLD2  d2     d2     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD3  d3     d3     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLD4  d4     d4     0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output compliance, swept from 0.3 V to VDDA - 0.6 V
 VSD1  d1     0      0.7
@@ -92,9 +85,9 @@ set num_threads=1
 * Trapezoidal integration leaves a slow false drift in the probe currents after
 * the start-up transient, so every run here uses Gear integration.
 option method=gear
-save v(vdda) i(VDDA) v(pd) i(VA1) i(VA2) i(VA3) i(VA4) i(VAR) v(lt)
+save v(vdda) i(VDDA) v(pd) i(VA1) i(VA2) i(VA3) i(VAR) v(lt)
 save @m.xa.xms2.msky130_fd_pr__pfet_01v8[id] @m.xa.xmkc.msky130_fd_pr__pfet_01v8_lvt[id]
-save i(VB1) i(VB2) i(VB3) i(VB4) i(VBR) i(VC1) i(VC2) i(VC3) i(VC4) i(VCR)
+save i(VB1) i(VB2) i(VB3) i(VBR) i(VC1) i(VC2) i(VC3) i(VCR)
 save v(xd.vr) v(xd.vs) i(VSD1) i(VSDR)
 
 * ------------------------------------------------------------------------------
@@ -110,7 +103,6 @@ meas tran st_run   avg istart  from=2.5u to=2.95u
 meas tran i1       avg i(VA1)  from=2.5u to=2.95u
 meas tran i2       avg i(VA2)  from=2.5u to=2.95u
 meas tran i3       avg i(VA3)  from=2.5u to=2.95u
-meas tran i4       avg i(VA4)  from=2.5u to=2.95u
 meas tran ir       avg i(VAR)  from=2.5u to=2.95u
 meas tran vlad     avg v(lt)   from=2.5u to=2.95u
 let half = v(vdda)[0] / 2
@@ -120,18 +112,17 @@ meas tran t_pd     when v(pd)=$&half fall=1
 let late1 = vecmax(time * (abs(i(VA1) / i1 - 1) gt 0.02))
 let late2 = vecmax(time * (abs(i(VA2) / i2 - 1) gt 0.02))
 let late3 = vecmax(time * (abs(i(VA3) / i3 - 1) gt 0.02))
-let late4 = vecmax(time * (abs(i(VA4) / i4 - 1) gt 0.02))
 let later = vecmax(time * (abs(i(VAR) / ir - 1) gt 0.02))
-let latest = max(max(max(late1, late2), max(late3, late4)), later)
+let latest = max(max(late1, late2), max(late3, later))
 let startup_ns = (latest - t_pd) * 1e9
 
 * A bias that never starts settles at leakage, so it is given the whole window
 let started = (i1 gt 1u) * (ir gt 2u)
 let startup_ns = started * startup_ns + (1 - started) * 2000
-let startup_igm_ns = (max(max(late1, late2), max(late3, late4)) - t_pd) * 1e9
+let startup_igm_ns = (max(max(late1, late2), late3) - t_pd) * 1e9
 let startup_iref_ns = (later - t_pd) * 1e9
 
-let igm_ua = (i1 + i2 + i3 + i4) / 4 * 1e6
+let igm_ua = (i1 + i2 + i3) / 3 * 1e6
 let iref_ua = ir * 1e6
 let idd_ua = -idd_run * 1e6
 let idd_pd_ua = -idd_pd * 1e6
@@ -155,14 +146,12 @@ tran 10n 31u 0 10n
 meas tran j1 avg i(VB1) from=23u   to=25u
 meas tran j2 avg i(VB2) from=23u   to=25u
 meas tran j3 avg i(VB3) from=23u   to=25u
-meas tran j4 avg i(VB4) from=23u   to=25u
 meas tran jr avg i(VBR) from=23u   to=25u
 meas tran n1 avg i(VB1) from=29.5u to=30.9u
 meas tran n2 avg i(VB2) from=29.5u to=30.9u
 meas tran n3 avg i(VB3) from=29.5u to=30.9u
-meas tran n4 avg i(VB4) from=29.5u to=30.9u
 meas tran nr avg i(VBR) from=29.5u to=30.9u
-let ramp_ratio = min(min(min(j1 / n1, j2 / n2), min(j3 / n3, j4 / n4)), jr / nr)
+let ramp_ratio = min(min(j1 / n1, j2 / n2), min(j3 / n3, jr / nr))
 print ramp_ratio
 
 * ------------------------------------------------------------------------------
@@ -175,14 +164,12 @@ tran 1u 10.02m 0 2u
 meas tran k1 find i(VC1) at=10.004m
 meas tran k2 find i(VC2) at=10.004m
 meas tran k3 find i(VC3) at=10.004m
-meas tran k4 find i(VC4) at=10.004m
 meas tran kr find i(VCR) at=10.004m
 meas tran m1 find i(VC1) at=10.018m
 meas tran m2 find i(VC2) at=10.018m
 meas tran m3 find i(VC3) at=10.018m
-meas tran m4 find i(VC4) at=10.018m
 meas tran mr find i(VCR) at=10.018m
-let ramp10ms_ratio = min(min(min(k1 / m1, k2 / m2), min(k3 / m3, k4 / m4)), kr / mr)
+let ramp10ms_ratio = min(min(k1 / m1, k2 / m2), min(k3 / m3, kr / mr))
 print ramp10ms_ratio
 
 * ------------------------------------------------------------------------------

@@ -15,7 +15,7 @@ Vbias  vbias 0 {vdd}
 Vdig   vddd  0 {vddd}
 Vpd    pd    0 0
 
-Xbias  vbias 0 pd ib1 ib2 ib3 ib4 iref arcif_bias
+Xbias  vbias 0 pd ib1 ib2 ib3 iref arcif_bias
 
 * ----------------------------------------------------------------------------
 * Input through 50 Ohm at 0.8 V
@@ -79,7 +79,7 @@ Xdut   vdda 0 pd inp inn outp outn vcm ib1 ib2 ib3
 +      d0 d1 d2 d3 d4 d5 d6 arcif_vga
 
 * The comparator array in reset, on its own ladder, with the macro's wiring
-Xflash vbias 0 pd clkc outp outn vcm iref ib4
+Xflash vbias 0 pd clkc outp outn vcm iref
 +      t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 arcif_flash
 Xclk   0 0 0 vbias vbias clkc sky130_fd_sc_hd__clkbuf_8
 Cwirep outp 0 60f

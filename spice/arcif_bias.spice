@@ -2,7 +2,7 @@
 * arcif_bias.spice
 * Constant-gm bias, zero-drift span reference and mirrors
 * ==============================================================================
-.subckt arcif_bias VDDA VSS PD IGM1 IGM2 IGM3 IGM4 IREF
+.subckt arcif_bias VDDA VSS PD IGM1 IGM2 IGM3 IREF
 
 * ------------------------------------------------------------------------------
 * Power-down
@@ -48,7 +48,6 @@ XMPO  VPO   VPO   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=6     l=4     ad=1.7
 XO1   IGM1  VPO   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ long L for 0.3 V to VDDA - 0.6 V
 XO2   IGM2  VPO   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ output unit
 XO3   IGM3  VPO   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ output unit
-XO4   IGM4  VPO   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ output unit
 
 * ------------------------------------------------------------------------------
 * Zero-drift voltage

@@ -48,11 +48,11 @@ XBD6   DAC6D  VSS  VSS  VDDA VDDA DAC6   sky130_fd_sc_hd__buf_1
 * ----------------------------------------------------------------------------
 * Analog blocks
 * ----------------------------------------------------------------------------
-XBIAS  VDDA VSS PDA IGM1 IGM2 IGM3 IGM4 IREF arcif_bias
+XBIAS  VDDA VSS PDA IGM1 IGM2 IGM3 IREF arcif_bias
 XVGA   VDDA VSS PDA INP INN OUTP OUTN VCM IGM1 IGM2 IGM3
 +      S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S2_0 S2_1 S2_2 S2_3 S2_4 S2_5
 +      DAC0 DAC1 DAC2 DAC3 DAC4 DAC5 DAC6 arcif_vga
-XFLASH VDDA VSS PDA CLKC OUTP OUTN VCM IREF IGM4
+XFLASH VDDA VSS PDA CLKC OUTP OUTN VCM IREF
 +      T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 arcif_flash
 
 * ----------------------------------------------------------------------------
@@ -75,7 +75,6 @@ CWCK   CLKC  VSS  80f
 CWPD   PDA   VSS  30f
 CWVC   VCM   VSS  20f
 CWIR   IREF  VSS  20f
-CWI4   IGM4  VSS  20f
 * decision lines to the AGC
 CWT1   T1    VSS  15f
 CWT2   T2    VSS  15f

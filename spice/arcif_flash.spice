@@ -2,7 +2,7 @@
 * arcif_flash.spice  --  fifteen comparators on a Lloyd-Max ladder
 * ============================================================================
 
-.subckt arcif_flash VDDA VSS PD CLK INP INN VCM IREF IBC
+.subckt arcif_flash VDDA VSS PD CLK INP INN VCM IREF
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 
 * ----------------------------------------------------------------------------
@@ -11,7 +11,6 @@
 XPDN PDB  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ minimum
 XPDP PDB  PD   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42  ps=2.42         $ minimum
 XOFR IREF PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ holds sink and servo off
-XOFB IBC  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ holds the tail mirror off
 XOFV VBN  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ holds every tail off
 XOFP PB   PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ holds the tail mirror off
 XOFG GATE PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42         $ holds the pass device off
@@ -52,28 +51,45 @@ XL14 R14  R13  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.980   $ 412.0 Ohm
 * ----------------------------------------------------------------------------
 * Tap decoupling
 * ----------------------------------------------------------------------------
-XC00 R00  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF, 4 ns on a 1.8 kOhm tap
-XC01 R01  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC02 R02  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC03 R03  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC04 R04  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC05 R05  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC06 R06  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC07 R07  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC08 R08  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC09 R09  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC10 R10  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC11 R11  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC12 R12  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC13 R13  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
-XC14 R14  VSS  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
+* Each tap holds two 22.22 um units, 2.009 pF in all, because the MIM
+* generator draws no side longer than 30 um.
+XC00A R00  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF, half of a 4 ns tap on 1.8 kOhm
+XC00B R00  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC01A R01  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC01B R01  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC02A R02  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC02B R02  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC03A R03  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC03B R03  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC04A R04  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC04B R04  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC05A R05  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC05B R05  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC06A R06  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC06B R06  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC07A R07  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC07B R07  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC08A R08  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC08B R08  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC09A R09  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC09B R09  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC10A R10  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC10B R10  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC11A R11  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC11B R11  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC12A R12  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC12B R12  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC13A R13  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC13B R13  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC14A R14  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
+XC14B R14  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
 
 * ----------------------------------------------------------------------------
 * Midpoint servo
 * ----------------------------------------------------------------------------
 * The VCM side of the pair is mirrored into the ladder top, so the ladder
 * capacitance is the only integrator in the loop and no compensation is
-* needed. The tail copies IREF rather than IBC, so the pair balances when the
+* needed. The tail copies IREF rather than the constant-gm current, so the pair balances when the
 * pass device carries the ladder current at every corner. The pass device is
 * low-threshold, because the pair cannot pull its gate far enough below VDDA
 * for a standard PMOS at ss_cold.
@@ -87,10 +103,11 @@ XPAS R14  GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5  l=0.5 ad=1.45 as=1.45 
 * ----------------------------------------------------------------------------
 * Tail bias
 * ----------------------------------------------------------------------------
-* The thirty tail gates hold about 0.8 pF, which the 5 uA input alone would
-* take 120 ns to charge, so VBN gets its own 20 uA diode behind a mirror.
-XBD  IBC  IBC  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=2    $ 5 uA input diode
-XBM  PB   IBC  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=4    $ x2, 10 uA
+* The comparator tails copy IREF, which moves about 15% over the corners,
+* not the constant-gm current, which falls 30% at ss_cold and would stretch
+* the integration there. The thirty tail gates hold about 0.8 pF, so VBN
+* gets its own 20 uA diode behind a mirror.
+XBM  PB   IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58         $ 10 uA, copy of the span diode
 XBP  PB   PB   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58         $ 10 uA diode
 XBQ  VBN  PB   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58  m=2    $ x2, 20 uA
 XBV  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=8    $ 20 uA, eight tail units
