@@ -55,5 +55,21 @@ channel: setup agc
 signoff: agc
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
+# ----------------------------------------------------------------------------
+# Flash layout
+# ----------------------------------------------------------------------------
+# Magic exits 0 after a script error, so the GDS is removed first and must
+# come back.
+.PHONY: layout
+
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS  := $(BUILD)/layout/arcif_flash.gds
+
+layout:
+	mkdir -p $(BUILD)/layout && rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/arcif_flash.tcl < /dev/null \
+		> $(BUILD)/layout/arcif_flash.log 2>&1
+	@test -s $(LAYOUT_GDS) || { grep -i error $(BUILD)/layout/arcif_flash.log; exit 1; }
+
 clean:
 	rm -rf $(BUILD)

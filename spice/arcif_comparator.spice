@@ -17,10 +17,10 @@ XTB  SB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.
 * ----------------------------------------------------------------------------
 * Input pairs
 * ----------------------------------------------------------------------------
-XA1  DX   INP  SA   VSS  sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8  as=5.8  pd=40.58 ps=40.58       $ 20 um2, 0.78 mV sigma, weak inversion
-XA2  DY   REFP SA   VSS  sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8  as=5.8  pd=40.58 ps=40.58       $ 20 um2, 0.78 mV sigma, weak inversion
-XB1  DX   REFN SB   VSS  sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8  as=5.8  pd=40.58 ps=40.58       $ 20 um2, 0.78 mV sigma, weak inversion
-XB2  DY   INN  SB   VSS  sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8  as=5.8  pd=40.58 ps=40.58       $ 20 um2, 0.78 mV sigma, weak inversion
+XA1  DX   INP  SA   VSS  sky130_fd_pr__nfet_01v8     w=12   l=1    ad=3.48 as=3.48 pd=24.58 ps=24.58       $ 12 um2, 1 mV sigma, weak inversion
+XA2  DY   REFP SA   VSS  sky130_fd_pr__nfet_01v8     w=12   l=1    ad=3.48 as=3.48 pd=24.58 ps=24.58       $ 12 um2, 1 mV sigma, weak inversion
+XB1  DX   REFN SB   VSS  sky130_fd_pr__nfet_01v8     w=12   l=1    ad=3.48 as=3.48 pd=24.58 ps=24.58       $ 12 um2, 1 mV sigma, weak inversion
+XB2  DY   INN  SB   VSS  sky130_fd_pr__nfet_01v8     w=12   l=1    ad=3.48 as=3.48 pd=24.58 ps=24.58       $ 12 um2, 1 mV sigma, weak inversion
 
 * ----------------------------------------------------------------------------
 * Integration and steering
@@ -66,10 +66,10 @@ XE3P EN   ENB  VDDA VDDA sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.
 * low-threshold because X and Y sit near 0.75 V at ss_cold after the tail
 * edge couples them down.
 XMT  LT   ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58        $ latch tail
-XMLX QN   X    LT   VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5  ad=0.87 as=0.87 pd=6.58  ps=6.58        $ 1.5 um2, largest term of the offset
-XMLY QP   Y    LT   VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5  ad=0.87 as=0.87 pd=6.58  ps=6.58        $ 1.5 um2, largest term of the offset
-XNX  P    N    QP   VSS  sky130_fd_pr__nfet_01v8     w=3    l=0.5  ad=0.87 as=0.87 pd=6.58  ps=6.58        $ 1.5 um2, a minimum device gave 20 mV sigma
-XNY  N    P    QN   VSS  sky130_fd_pr__nfet_01v8     w=3    l=0.5  ad=0.87 as=0.87 pd=6.58  ps=6.58        $ 1.5 um2, a minimum device gave 20 mV sigma
+XMLX QN   X    LT   VSS  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58       $ 2.5 um2, largest term of the offset
+XMLY QP   Y    LT   VSS  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58       $ 2.5 um2, largest term of the offset
+XNX  P    N    QP   VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58        $ 2 um2, a minimum device gave 20 mV sigma
+XNY  N    P    QN   VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58        $ 2 um2, a minimum device gave 20 mV sigma
 XPX  P    N    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58        $ low threshold, small common-mode dip
 XPY  N    P    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58        $ low threshold, small common-mode dip
 

@@ -190,3 +190,41 @@ With reads 1 ns before the edge, sample 20 lost a stop on "time = T" later in it
 failure 36 caught it and voided the run instead of reporting a wrong threshold. Stops are now on
 "time > T", which stops at the first step past T; samples 15 and 20 then gave 13.47 and 12.26 mV,
 as before.
+
+## 40. Integration ran past the cascodes' saturation
+The detectors (low-threshold PMOS, 2/0.7 um) fired only after X and Y had fallen 0.71 V at tt and
+0.85 V at ss_cold, while the cascodes over the pair drains leave saturation after 0.72 and 0.80 V
+(one comparator at the outer threshold, VGA output resistance and common mode of each corner). The
+pair drains then sagged 0.12 V inside the decision window, which is the kickback of review R26.
+Detectors of 4/0.35 um now fire after 0.42 V at tt and 0.63 V at ss_cold, leaving the cascodes at
+least 0.17 V.
+
+## 41. Pair drains dipped at the hand-over
+EN fell one gate before ENB rose, so for that gap the pair current had no path and discharged DX
+and DY by about 0.1 V at every corner. ENB now comes first in a three-inverter chain and EN falls
+one gate later, and the dip is 0.03 V.
+
+## 42. Offset of 4.7 mV with the shorter integration
+With 0.42 V of integration at tt the latch devices, which sat on X and Y and were pulled down by
+two 1/2 um sinks, gave a 4.7 mV sigma over 16 samples (one comparator, tt). The held X and Y now
+drive the gates of a StrongARM latch, whose own tail starts with ENB. A 16-sample run agreed with a
+sum of each device's threshold shift times its sensitivity, which then guided the sizing.
+
+## 43. Minimum cross-coupled devices dominated the offset
+The kit scales the threshold mismatch of nfet_01v8 by a geometry factor, 2.4 for a 1/0.15 um
+device, so the cross-coupled NMOS pair alone gave 1.5 mV of the 3.2 mV sigma. They are 4/0.5 um now.
+
+## 44. VGA bandwidth 39.5 MHz at ss_hot
+Input devices of 20/1 um brought the array's input capacitance up by about 0.35 pF a side and the
+code-12 bandwidth from 61.4 to 39.5 MHz at ss_hot (vga_ac). At 12/1 um it is 52.0 MHz, and the
+offset is held by larger latch devices instead.
+
+## 45. Comparator tails 30% low at ss_cold
+The tails copied the constant-gm current, which falls 30% at ss_cold and stretched the integration
+there. They copy IREF now, which moves about 15% over the corners, and a 1 mV decision at ss_cold
+came 0.25 ns earlier (one comparator).
+
+## 46. Looser simulator tolerance broke the channel
+With reltol = 2e-3 the whole-channel bench at tt ran 11% faster but gave 8.6% exact codes against
+97.7% at the default, although one comparator alone decided correctly at that tolerance. The
+whole-channel decks keep the default reltol.
