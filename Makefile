@@ -52,8 +52,41 @@ test: setup lint
 channel: setup agc
 	signoff sim signoff/arcif.toml channel --corner tt
 
-signoff: agc
+signoff: agc layout
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI
+# ----------------------------------------------------------------------------
+# One signoff sim a bench and corner, three at a time. A run that misses a
+# row or fails is recorded, and the document is written all the same.
+.PHONY: crossed vga-offset
+
+CROSSED_CORNERS := ss_m40_1v62_rclow ff_85_1v62_rchigh ff_m40_1v98 sf_27_1v8 fs_27_1v8
+CROSSED_ALL     := channel thresholds vga_ac bias
+CROSSED_BENCHES ?= $(CROSSED_ALL)
+SWEEP_JOBS      ?= 3
+
+crossed: setup agc
+	rm -rf $(BUILD)/crossed && mkdir -p $(BUILD)/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+		echo $$bench $$corner; done; done | xargs -P $(SWEEP_JOBS) -L 1 sh -c \
+		'/usr/bin/time -f "%U %S %e" -o $(BUILD)/crossed/$$0.$$1.time \
+		signoff sim sweeps/crossed.toml $$0 --corner $$1 --samples 0 -j 1 \
+		--out $(BUILD)/crossed/$$0.$$1 > $(BUILD)/crossed/$$0.$$1.log 2>&1; true'
+	$(PYTHON) sweeps/crossed_table.py $(BUILD)/crossed doc/crossed_corners.md \
+		--benches $(CROSSED_BENCHES) --corners $(CROSSED_CORNERS) \
+		--not-run $(filter-out $(CROSSED_BENCHES),$(CROSSED_ALL))
+
+vga-offset: setup
+	rm -rf $(BUILD)/vga_offset && mkdir -p $(BUILD)/vga_offset
+	/usr/bin/time -f "%U %S %e" -o $(BUILD)/vga_offset/vga_ac.time \
+		signoff sim sweeps/vga_offset.toml vga_ac --corner tt -j 1 \
+		--out $(BUILD)/vga_offset/vga_ac > $(BUILD)/vga_offset/vga_ac.log 2>&1 || true
+	/usr/bin/time -f "%U %S %e" -o $(BUILD)/vga_offset/offset.time \
+		signoff sim sweeps/vga_offset.toml vga_offset --samples 30 -j $(SWEEP_JOBS) \
+		--out $(BUILD)/vga_offset/offset > $(BUILD)/vga_offset/offset.log 2>&1 || true
+	$(PYTHON) sweeps/vga_offset_doc.py $(BUILD)/vga_offset/offset $(BUILD)/vga_offset/vga_ac doc/vga_offset.md
 
 # ----------------------------------------------------------------------------
 # Flash layout

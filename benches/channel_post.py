@@ -2,10 +2,10 @@
 # ============================================================================
 # channel_post.py  --  channel codes against the ideal quantizer
 # ============================================================================
-# Arguments: the number of cycles compared, then RECORD:GAIN_CODE:SUFFIX or
-# RECORD:GAIN_CODE:SUFFIX:UNTIL_NS for each window, compared over the last
-# cycles of the record or over the last before UNTIL_NS; its figures are
-# printed with the suffix.
+# Arguments: the number of cycles compared, then for each window
+# RECORD:GAIN_CODE:SUFFIX[:UNTIL_NS[:CYCLES]]. A window is compared over the
+# last cycles of the record, or the last before UNTIL_NS, and CYCLES replaces
+# the common count. Its figures are printed with the suffix.
 
 import os
 import sys
@@ -21,11 +21,12 @@ def main(arguments):
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
     cycles = int(arguments[0])
     for argument in arguments[1:]:
-        record, code, suffix, *until = argument.split(":")
-        if len(until) > 1:
-            raise SystemExit(f"argument {argument} has more than four fields")
-        found = compare(folder / record, int(code), cycles, level,
-                        float(until[0]) * 1e-9 if until else None)
+        record, code, suffix, *rest = argument.split(":")
+        if len(rest) > 2:
+            raise SystemExit(f"argument {argument} has more than five fields")
+        until = float(rest[0]) * 1e-9 if rest and rest[0] else None
+        count = int(rest[1]) if len(rest) > 1 else cycles
+        found = compare(folder / record, int(code), count, level, until)
         for name, value in found.items():
             print(f"{name}{suffix} = {value:.6g}")
 

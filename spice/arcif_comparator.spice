@@ -42,16 +42,19 @@ XCDY DY   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3                               
 * Integration end
 * ----------------------------------------------------------------------------
 * DET is cleared in reset and pulled up once X or Y has fallen by about a
-* low-threshold PMOS threshold. The 0.35 um detectors fire after 0.42 V of
-* fall at tt and 0.63 V at ss_cold, while the cascodes need 0.8 V at ss_cold
-* before they leave saturation. XKD is a 0.5 uA keeper, so DET never floats
-* while the clearing device is off.
+* low-threshold PMOS threshold. The 0.35 um detectors fire after 0.43 V of
+* fall at tt, 0.63 V at ss_cold and 0.25 V at ff_hot, while the cascodes
+* need 0.8 V at ss_cold before they leave saturation. The detectors draw
+* from CLK, not VDDA: DET is released halfway up the clock edge while X is
+* still held by its reset device, and at ff_hot in the array the detectors
+* fired in that gap and the latch decided on a half-reset X and Y. XKD is a
+* 0.5 uA keeper, so DET never floats while the clearing device is off.
 XCKN CLKB CLK  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42        $ minimum
 XCKP CLKB CLK  VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42  ps=2.42        $ minimum, balanced edges
 XDR  DET  CLKB VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42        $ minimum, little clock coupling into DET
 XKD  DET  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12 as=0.12 pd=1.42  ps=1.42        $ keeper, a fifth of a VBN unit
-XDX  DET  X    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58        $ short, so it fires before the cascode limit
-XDY  DET  Y    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58        $ short, so it fires before the cascode limit
+XDX  DET  X    CLK  VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58        $ short, so it fires before the cascode limit
+XDY  DET  Y    CLK  VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58        $ short, so it fires before the cascode limit
 XE1N DETB DET  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58        $ low trip point
 XE1P DETB DET  VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42        $ low trip point
 XE2N ENB  DETB VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42        $ high trip point, early ENB

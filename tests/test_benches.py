@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -22,15 +25,19 @@ def _held(time, changes, values, start=0):
     return np.where(at >= 0, np.asarray(values)[np.clip(at, 0, None)], start)
 
 
-def _tone(path, cycles, delay, amplitude, gain):
-    """A 6.098 MHz tone whose amplitude (V) and quantizer gain are functions
-    of time, and the codes of an ideal channel that decides `delay` late."""
+def _tone(path, cycles, delay, amplitude, gain, wave=None, dead_ends=False):
+    """A 6.098 MHz tone (or another wave) whose amplitude (V) and quantizer
+    gain are functions of time, and the codes of an ideal channel that
+    decides `delay` late, with or without its outer comparators."""
     time = np.arange(0, (cycles + 2) * PERIOD, STEP)
     phase = (time % PERIOD) / PERIOD
     clk = np.where(phase < 0.5, VDDD, 0.0)
     rising = np.arange(cycles + 1) * PERIOD
-    vsrc = amplitude(time) * np.sin(2 * np.pi * 6.098e6 * time + 0.7)
+    shape = np.sin(2 * np.pi * 6.098e6 * time + 0.7) if wave is None else wave(time)
+    vsrc = amplitude(time) * shape
     codes = quantize(gain(rising) * 1e3 * np.interp(rising - delay, time, vsrc, left=0.0))
+    if dead_ends:
+        codes = np.clip(codes, 1, 14)
     changes = rising + PERIOD / 2 + 0.45e-9
     columns = {"time": time, "clk": clk, "vsrc": vsrc}
     for bit in range(4):
@@ -47,6 +54,40 @@ def test_channel_matches_its_own_quantizer(tmp_path):
     found = compare(tmp_path / "c.dat", 6, 128, VDDD / 2)
     assert found["exact_pct"] == 100 and found["max_code_error"] == 0
     assert found["delay_ns"] == pytest.approx(4.0, abs=0.15)
+
+
+@pytest.mark.parametrize("offset_db", [-0.6, 0.4])
+def test_channel_fitted_gain_beside_nominal(tmp_path, offset_db):
+    _channel(tmp_path / "c.dat", 3.0e-9, 10 ** ((12 + offset_db) / 20))
+    found = compare(tmp_path / "c.dat", 6, 128, VDDD / 2)
+    assert found["exact_pct"] < 95
+    assert found["exact_fitted_pct"] == 100
+    assert found["gain_fitted_db"] == pytest.approx(12 + offset_db, abs=0.1)
+
+
+def test_channel_one_cycle_late_is_not_fitted_away(tmp_path):
+    _channel(tmp_path / "c.dat", PERIOD + 3.0e-9, 10 ** 0.6)
+    found = compare(tmp_path / "c.dat", 6, 128, VDDD / 2)
+    assert found["exact_pct"] < 60 and found["exact_fitted_pct"] < 60
+
+
+def _sweep(path, dead_ends=False):
+    """44 samples of a 0.3 MHz, 60 mV tone at code 12, centred on its zero
+    crossing, as channel_ends.sp drives its last window."""
+    _tone(path, 50, 3.0e-9, lambda t: 0.06 + 0 * t, lambda t: 10 ** 1.2 + 0 * t,
+          wave=lambda t: np.sin(2 * np.pi * 0.3e6 * (t - 27.5 * PERIOD)), dead_ends=dead_ends)
+
+
+def test_sweep_shows_every_code(tmp_path):
+    _sweep(tmp_path / "s.dat")
+    found = compare(tmp_path / "s.dat", 12, 44, VDDD / 2)
+    assert found["codes_seen"] == 16 and found["max_code_error"] == 0
+
+
+def test_sweep_with_dead_outer_comparators(tmp_path):
+    _sweep(tmp_path / "s.dat", dead_ends=True)
+    found = compare(tmp_path / "s.dat", 12, 44, VDDD / 2)
+    assert found["codes_seen"] == 14 and found["max_code_error"] == 1
 
 
 def test_channel_at_the_wrong_gain_code_misses(tmp_path):
@@ -156,3 +197,32 @@ def test_channel_window_too_short_before_until_fails(tmp_path):
     switch = _two_windows(tmp_path / "e.dat", switch_cycle=40)
     with pytest.raises(ValueError):
         compare(tmp_path / "e.dat", 0, 64, VDDD / 2, until=switch)
+
+
+def _post():
+    path = Path(__file__).resolve().parents[1] / "benches" / "channel_post.py"
+    spec = importlib.util.spec_from_file_location("channel_post", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_post_prints_each_window_with_its_suffix(tmp_path, monkeypatch, capsys):
+    switch = _two_windows(tmp_path / "e.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    _post().main(["64", f"e.dat:0:_c0:{switch * 1e9:.3f}", "e.dat:12:_c12::40"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["exact_pct_c0"]) == 100 and float(printed["exact_pct_c12"]) == 100
+    assert float(printed["gain_fitted_db_c0"]) == pytest.approx(0, abs=0.1)
+    assert float(printed["gain_fitted_db_c12"]) == pytest.approx(24, abs=0.1)
+    assert {"codes_seen_c0", "exact_fitted_pct_c12", "delay_ns_c12"} <= set(printed)
+
+
+@pytest.mark.parametrize("argument", ["e.dat:12:_c12:1000:40:9", "missing.dat:12:_c12", "e.dat:x:_c12"])
+def test_post_fails_on_a_bad_window(tmp_path, monkeypatch, argument):
+    _two_windows(tmp_path / "e.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    with pytest.raises((SystemExit, ValueError)):
+        _post().main(["64", argument])

@@ -228,3 +228,12 @@ came 0.25 ns earlier (one comparator).
 With reltol = 2e-3 the whole-channel bench at tt ran 11% faster but gave 8.6% exact codes against
 97.7% at the default, although one comparator alone decided correctly at that tolerance. The
 whole-channel decks keep the default reltol.
+
+## 47. Wrong codes at ff_hot in the array
+At ff_hot the large-tone windows of channel_ends showed code errors up to 12 (code 12 or 13 where
+the ideal was 1). In the array the clock buffer's edge is slow, and the detectors' DET was released
+halfway up it while X and Y were still held by their reset devices, about 0.1 V below VDDA. The
+low-threshold detectors fire at that fall at ff_hot, so the latch started on half-reset nodes and
+decided either way. The detectors now draw from CLK instead of VDDA, so they cannot conduct before
+the edge is complete, and the same run (first 180 ns of channel_ends at ff_hot) decided every
+comparator as the ideal quantizer.
