@@ -67,7 +67,7 @@ CROSSED_ALL     := channel thresholds vga_ac bias
 CROSSED_BENCHES ?= $(CROSSED_ALL)
 SWEEP_JOBS      ?= 3
 
-crossed: setup agc
+crossed: setup agc layout
 	rm -rf $(BUILD)/crossed && mkdir -p $(BUILD)/crossed
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 		echo $$bench $$corner; done; done | xargs -P $(SWEEP_JOBS) -L 1 sh -c \
@@ -78,7 +78,7 @@ crossed: setup agc
 		--benches $(CROSSED_BENCHES) --corners $(CROSSED_CORNERS) \
 		--not-run $(filter-out $(CROSSED_BENCHES),$(CROSSED_ALL))
 
-vga-offset: setup
+vga-offset: setup layout
 	rm -rf $(BUILD)/vga_offset && mkdir -p $(BUILD)/vga_offset
 	/usr/bin/time -f "%U %S %e" -o $(BUILD)/vga_offset/vga_ac.time \
 		signoff sim sweeps/vga_offset.toml vga_ac --corner tt -j 1 \

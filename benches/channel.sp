@@ -59,8 +59,11 @@ CLV   valid 0 10f
 
 .control
 set num_threads=1
-* XSPICE lowers trtol to 1 for the whole circuit; the analog default serves
-set xtrtol=7
+* XSPICE lowers trtol to 1 for the whole circuit. At the analog default of 7
+* the steps grew to 0.3 ns across a decision at ff_hot and three comparators
+* decided wrongly in one cycle; at 3 they stay near 40 ps there, for 30% more
+* CPU (channel_ends, ff_hot).
+set xtrtol=3
 save clk srcp srcn code0 code1 code2 code3 i(VDDA) i(VDDD)
 tran 50p $&tstop 0 0.5n
 meas tran idda avg i(VDDA) from=$&tsettle to=$&tstop

@@ -82,9 +82,9 @@ Xdut   vdda 0 pd inp inn outp outn vcm ib1 ib2 ib3
 Xflash vbias 0 pd clkc outp outn vcm iref
 +      t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 arcif_flash
 Xclk   0 0 0 vbias vbias clkc sky130_fd_sc_hd__clkbuf_8
-Cwirep outp 0 60f
-Cwiren outn 0 60f
-Cwirec clkc 0 80f
+Cwirep outp 0 20f
+Cwiren outn 0 20f
+Cwirec clkc 0 20f
 Cwirev vcm  0 20f
 
 .save v(outp) v(outn) v(inp) v(inn) v(xdut.out1p) v(xdut.out1n) v(diff) v(vcm) i(vvga)

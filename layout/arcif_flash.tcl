@@ -24,8 +24,8 @@ set device(XCKN) {  nfet_01v8      CLKB  CLK   VSS     0.42  0.15  1 }
 set device(XCKP) {  pfet_01v8      CLKB  CLK   VDDA    0.84  0.15  1 }
 set device(XDR)  {  nfet_01v8      DET   CLKB  VSS     0.42  0.15  1 }
 set device(XKD)  {  nfet_01v8      DET   VBN   VSS     0.42  2     1 }
-set device(XDX)  {  pfet_01v8_lvt  DET   X     VDDA    4     0.35  1 }
-set device(XDY)  {  pfet_01v8_lvt  DET   Y     VDDA    4     0.35  1 }
+set device(XDX)  {  pfet_01v8_lvt  DET   X     CLK     4     0.35  1 }
+set device(XDY)  {  pfet_01v8_lvt  DET   Y     CLK     4     0.35  1 }
 set device(XE1N) {  nfet_01v8      DETB  DET   VSS     1     0.15  1 }
 set device(XE1P) {  pfet_01v8      DETB  DET   VDDA    0.42  0.15  1 }
 set device(XE2N) {  nfet_01v8      ENB   DETB  VSS     0.42  0.15  1 }
@@ -58,9 +58,10 @@ set device(XHBP) {  pfet_01v8      QB    Q     VDDA    0.42  0.15  1 }
 set device(XON)  {  nfet_01v8      OUT   QB    VSS     0.84  0.15  1 }
 set device(XOP)  {  pfet_01v8      OUT   QB    VDDA    1.68  0.15  1 }
 
-# input row dummies, each the size of one of the four input fingers, with
-# every terminal on VSS so that LVS drops them
-set device(XDM) [list nfet_01v8 VSS VSS VSS [expr {[lindex $device(XA1) 4] / 4.0}] [lindex $device(XA1) 5] 1]
+# Input row dummies have every terminal on VSS, so LVS drops them. Each
+# finger is as wide as an input finger.
+set device(XDM) [list nfet_01v8 VSS VSS VSS [expr {[lindex $device(XA1) 4] / 2.0}] [lindex $device(XA1) 5] 1]
+set dummies { XDM }
 
 # integration and hand-over capacitors (top plate, w = l)
 set capacitor(XCX)  { X   2 }
@@ -96,55 +97,122 @@ set ladder { 5.980 4.010 3.125 2.630 2.325 2.170 2.080 2.080 2.170 2.325 2.630 3
 set tap_cap_side 22.22
 
 # ----------------------------------------------------------------------------
+# Mirror image
+# ----------------------------------------------------------------------------
+# The comparator is drawn about its centre line, the X side on the left.
+# Each name here maps to its mirror image; any other name is its own.
+set mirror_names {
+    X Y     DX DY     SA SB     N P       QN QP     N1 P1     Q QB
+    INP INN           REFP REFN
+    XTA XTB XA1 XB2   XA2 XB1   XIX XIY   XVX XVY   XMLX XMLY XNY XNX
+    XPY XPX XRN XRP   XRQN XRQP XRX XRY   XDX XDY   XIN1 XIP1 XJN1 XJP1
+    XRST XSET         XHQN XHBN XHQP XHBP
+}
+foreach {a b} $mirror_names {
+    set mirror($a) $b
+    set mirror($b) $a
+}
+
+proc mirrored {name} {
+    global mirror
+    if {[info exists mirror($name)]} { return $mirror($name) }
+    return $name
+}
+
+# A stack may open with g+ or g-, which sends its gates up or down and its
+# strips the other way. The mark stays first in the mirror image.
+proc stack_mark {stack} {
+    if {[lindex $stack 0] in {g+ g-}} { return [lindex $stack 0] }
+    return ""
+}
+
+proc stack_body {stack} {
+    if {[lindex $stack 0] in {g+ g-}} { return [lrange $stack 1 end] }
+    return $stack
+}
+
+proc mirror_stack {stack} {
+    set image {}
+    foreach item [lreverse [stack_body $stack]] { lappend image [mirrored $item] }
+    if {[stack_mark $stack] ne ""} { set image [linsert $image 0 [stack_mark $stack]] }
+    return $image
+}
+
+# ----------------------------------------------------------------------------
 # Row patterns
 # ----------------------------------------------------------------------------
 # A stack alternates strip nets and finger devices, left to right, and its
-# fingers share diffusion. Every row has a core that is centred in the block
-# and may have stacks hung off either side. The comparator core is mirrored
-# about the unit's centre line: the X side on the left, the Y side on the
-# right. The input pairs are common-centroid across both pairs.
+# fingers share diffusion. A row is built about the block's centre line from
+# its half (outer stack first), a centre stack or spacer, and the mirror image
+# of the half. Left and right stacks stand outboard of that, a logic gap
+# away. A number in a row is a spacer of that length, and a negative one
+# closes up the gap to the next stack.
+#
+# Gates and strips of a stack face opposite channels: nmos gates down and
+# pmos gates up unless the row or the stack says otherwise. The kit's
+# 0.15 um fingers leave no room for a gate stub beside a strip stub, nor for
+# two poly heads side by side, so every 0.15 um device is a stack of its
+# own. An lvt finger never shares diffusion with a standard one, because
+# lvtn must clear the other gate by 0.36 um.
+#
+# Every net that the mirror swaps stays in the symmetric part. The clock
+# inverter, the detector reset and keeper, and the enable and output
+# inverters are drawn once, outboard in the two top rows, each pmos above its
+# nmos.
+
+set row_names { N1 N2 P1 P2 N3 }
+array set row_kind { N1 nmos N2 nmos P1 pmos P2 pmos N3 nmos }
 
 set comparator_rows {
-    N1 nmos {
-        core {
+    N1 {
+        half {
             { VSS XTA SA XTA VSS XTA SA }
             { VSS XDM VSS }
-            { DX XA1 SA XA2 DY XA2 SA XA1 DX XB1 SB XB2 DY XB2 SB XB1
-              DX XB1 SB XB2 DY XB2 SB XB1 DX XA1 SA XA2 DY XA2 SA XA1 DX }
-            { VSS XDM VSS }
-            { SB XTB VSS XTB SB XTB VSS }
+            { DX XA1 SA XA2 DY XA2 SA XA1 DX }
         }
+        centre { { VSS XDM VSS } }
+        down { VSS }
     }
-    N2 nmos {
-        left  { { VSS XCKN CLKB } { VSS XDR DET } { DET XKD VSS } }
-        core {
-            { VSS XHQN Q } { Q XRST VSS } { VSS XIN1 N1 } { VDDA XVX DX } { DX XIX X }
-            { N XNY QN } { QN XMLX LT } { VSS XMT LT }
-            { LT XMT VSS } { LT XMLY QP } { QP XNX P }
-            { Y XIY DY } { DY XVY VDDA } { P1 XIP1 VSS } { VSS XSET QB } { QB XHBN VSS }
+    N2 {
+        half {
+            { N1 XIN1 VSS } { VDDA XVX DX } { DX XIX X }
+            { g+ N XNY QN } -0.9 { g+ QN XMLX LT } { g+ LT XMT VSS }
         }
+        centre 0.4
+    }
+    P1 {
+        half {
+            { N1 XJN1 VDDA } { QN XRQN VDDA } { N XRN VDDA }
+            { VDDA XRX X } { g- N XPY VDDA } 1.5 { g- CLK XDX DET }
+        }
+        centre 3.0
+        shift { DET 1.1 CLK -1.0 }
+        trim { XDX 20 XDY 20 XRX 40 XRY 40 }
+    }
+    P2 {
+        gates down
+        left { { CLKB XCKP VDDA } 1.0 0.73 2.58 }
+        half { 0.73 { VDDA XHQP Q } }
+        centre 1.8
+        right { { VDDA XE1P DETB } { VDDA XE2P ENB } { VDDA XE3P EN } { VDDA XOP OUT } }
+    }
+    N3 {
+        gates up
+        left { { CLKB XCKN VSS } 1.0 { VSS XDR DET } { DET XKD VSS } }
+        half { { Q XRST VSS } { VSS XHQN Q } }
+        centre 1.8
         right { { VSS XE1N DETB } { VSS XE2N ENB } { VSS XE3N EN } { VSS XON OUT } }
-    }
-    P1 pmos {
-        left  { { VDDA XCKP CLKB } { VDDA XE1P DETB } }
-        core {
-            { VDDA XHQP Q } { VDDA XJN1 N1 } { VDDA XRQN QN } { VDDA XRN N } { VDDA XPY N }
-            { VDDA XRX X } { VDDA XDX DET }
-            { DET XDY VDDA } { Y XRY VDDA }
-            { P XPX VDDA } { P XRP VDDA } { QP XRQP VDDA } { P1 XJP1 VDDA } { QB XHBP VDDA }
-        }
-        right { { VDDA XE2P ENB } { VDDA XE3P EN } { VDDA XOP OUT } }
     }
 }
 
 set bias_rows {
-    N1 nmos {
+    N1 {
         core {
             { IREF XRD VSS XSNK R00 XSNK VSS XSNK R00 XSNK VSS XSNK R00 XSNK VSS
               XSNK R00 XSNK VSS XSNK R00 XSNK VSS }
         }
     }
-    N2 nmos {
+    N2 {
         core {
             { OTS XOT VSS } { VSS XBM PB }
             { OTM XOM OTS XOC GATE XOC OTS XOM OTM }
@@ -152,7 +220,7 @@ set bias_rows {
             { VSS XPDN PDB } { IREF XOFR VSS } { VSS XOFV VBN }
         }
     }
-    P1 pmos {
+    P1 {
         core {
             { VDDA XPAS R14 XPAS VDDA XPAS R14 XPAS VDDA XPAS R14 XPAS VDDA XPAS R14 XPAS VDDA
               XPAS R14 XPAS VDDA XPAS R14 XPAS VDDA XPAS R14 XPAS VDDA XPAS R14 XPAS VDDA
@@ -172,20 +240,25 @@ set unit_width      50.0
 set bias_width      50.0
 set units           15
 set stack_gap       0.6
+set logic_gap       7.0
 set track_pitch     0.68
 set track_width     0.34
 set column_pitch    0.7
 set column_width    0.34
 set stub_width      0.28
+set crossover_reach 0.4
 set side_columns    { VSS 0.6 VDDA 1.3 }
 set cap_centre_y    11.51
 set vss_rail        { 22.5 23.5 }
 set band_base       24.2
 
 # Global tracks under the comparators, bottom to top. A dash leaves a track
-# empty, so the inputs couple less to each other and to the tail bias. INP
-# lies next to its own gate track, so the input columns stay short.
+# empty, so the inputs couple less to each other and to the tail bias.
 set band_nets { VBN - R00 R01 R02 R03 R04 R05 R06 R07 R08 R09 R10 R11 R12 R13 R14 - INN - - INP }
+
+# Global tracks over the top row. The keeper's VBN is taken from here, with
+# VSS between it and the clock.
+set top_nets { VBN VSS CLK }
 
 # ----------------------------------------------------------------------------
 # Painting
@@ -277,8 +350,34 @@ proc place {cell x y {orientation 0}} {
     getcell $cell $orientation child 0 0 parent [um $x] [um $y]
 }
 
-proc mos_cell {model w l} {
-    return [generated sky130_fd_pr__$model w $w l $l nf 1 m 1 guard 0]
+# A single finger, its gate contacted at one end only. A trim keeps the
+# strips' contacts and met1 to that share of the strip at the end away from
+# the gate contact.
+proc mos_cell {model w l way {trim 100}} {
+    if {$way eq "up"} { set ends {topc 1 botc 0} } else { set ends {topc 0 botc 1} }
+    if {$trim < 100} {
+        if {$way eq "up"} { set anchor + } else { set anchor - }
+        lappend ends viasrc $anchor$trim viadrn $anchor$trim
+    }
+    return [generated sky130_fd_pr__$model w $w l $l nf 1 m 1 guard 0 {*}$ends]
+}
+
+# The generator centres a one-sided cell on its outline, not on its
+# diffusion, so each cell's diffusion centre is measured once and placed on
+# the row's centre line.
+proc diffusion_centre {cell} {
+    global diffusion_y
+    if {![info exists diffusion_y($cell)]} {
+        set top [cellname list self]
+        load $cell
+        box values -100000 -100000 100000 100000
+        select area ndiff,pdiff
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        load $top
+        set diffusion_y($cell) [expr {($y1 + $y2) / 2.0 * [cif scale out]}]
+    }
+    return $diffusion_y($cell)
 }
 
 proc cap_cell {side} {
@@ -290,16 +389,29 @@ proc cap_cell {side} {
 # ----------------------------------------------------------------------------
 # A finger of length l takes l + 0.29 between strip centres, and a stack is
 # 0.29 longer than its fingers. Strips are contacted at the end that faces
-# their tracks. Gate contacts sit w/2 + 0.275 (nmos) or w/2 + 0.32 (pmos) from
-# the row centre; the one facing away from the gate tracks gets a met1 patch
-# for the minimum area.
+# their channel, at the narrower neighbour's end, so that a stack and its
+# mirror image put their vias alike. A gate is contacted only at the end that
+# faces its channel, w/2 + 0.275 (nmos) or w/2 + 0.32 (pmos) from the row
+# centre.
+proc row_stacks {parts} {
+    array set part {left {} half {} centre {} right {} core {}}
+    array set part $parts
+    set core $part(core)
+    foreach stack $part(half) { lappend core $stack }
+    foreach item $part(centre) { lappend core $item }
+    foreach stack [lreverse $part(half)] { lappend core [mirror_stack $stack] }
+    return [list $part(left) $core $part(right)]
+}
+
+proc is_spacer {stack} { return [string is double -strict $stack] }
+
 proc finger_counts {rows} {
     set counts [dict create]
-    foreach {row kind parts} $rows {
-        foreach {side stacks} $parts {
-            foreach stack $stacks {
-                foreach {net name} [lrange $stack 0 end-1] { dict incr counts $name }
-            }
+    foreach {row parts} $rows {
+        foreach stack [concat {*}[row_stacks $parts]] {
+            if {[is_spacer $stack]} continue
+            set body [stack_body $stack]
+            foreach {net name} [lrange $body 0 end-1] { dict incr counts $name }
         }
     }
     return $counts
@@ -307,8 +419,9 @@ proc finger_counts {rows} {
 
 proc stack_length {stack} {
     global device
+    if {[is_spacer $stack]} { return $stack }
     set length 0.29
-    foreach {net name} [lrange $stack 0 end-1] {
+    foreach {net name} [lrange [stack_body $stack] 0 end-1] {
         set length [expr {$length + [lindex $device($name) 5] + 0.29}]
     }
     return $length
@@ -321,234 +434,349 @@ proc side_length {stacks} {
     return [expr {$length - $stack_gap}]
 }
 
-# fingers {model w l x spare_pad} and pins {role net x offset} of one row
-proc plan_row {kind parts centre counts} {
-    global device stack_gap
-    array set part {left {} core {} right {}}
-    array set part $parts
+proc channel_of {row way} {
+    global row_names
+    set index [lsearch $row_names $row]
+    if {$way eq "up"} { incr index }
+    return c$index
+}
 
-    set core_left [expr {$centre - [side_length $part(core)] / 2.0}]
+# fingers {model w l x way trim} and pins {channel net x offset role way} of one row
+proc plan_row {row parts centre counts} {
+    global device stack_gap logic_gap row_kind dummies
+    array set part {up {} down {} gates {} shift {} trim {}}
+    array set part $parts
+    foreach way {up down} {
+        foreach net $part($way) { lappend part($way) [mirrored $net] }
+    }
+    lassign [row_stacks $parts] left core right
+
+    set core_left [expr {$centre - [side_length $core] / 2.0}]
+    set core_right [expr {$centre + [side_length $core] / 2.0}]
     set starts {}
     set x $core_left
-    foreach stack $part(core) {
+    foreach stack $core {
         lappend starts $x $stack
         set x [expr {$x + [stack_length $stack] + $stack_gap}]
     }
-    foreach stack $part(right) {
+    set x [expr {$core_right + $logic_gap}]
+    foreach stack $right {
         lappend starts $x $stack
         set x [expr {$x + [stack_length $stack] + $stack_gap}]
     }
-    set x $core_left
-    foreach stack [lreverse $part(left)] {
+    set x [expr {$core_left - $logic_gap + $stack_gap}]
+    foreach stack [lreverse $left] {
         set x [expr {$x - $stack_gap - [stack_length $stack]}]
         lappend starts $x $stack
     }
 
-    if {$kind eq "nmos"} { set side -1; set gate_offset 0.275 } else { set side 1; set gate_offset 0.32 }
+    if {$row_kind($row) eq "nmos"} {
+        set row_gates down; set gate_offset 0.275
+    } else {
+        set row_gates up; set gate_offset 0.32
+    }
+    if {$part(gates) ne {}} { set row_gates $part(gates) }
+
     set fingers {}
     set pins {}
     foreach {x stack} $starts {
+        if {[is_spacer $stack]} continue
+        set gate_way $row_gates
+        switch [stack_mark $stack] { g+ { set gate_way up } g- { set gate_way down } }
+        set strip_way [dict get {up down down up} $gate_way]
+        set stack [stack_body $stack]
         set strip [expr {$x + 0.145}]
+        set strips {}
         for {set i 1} {$i < [llength $stack]} {incr i 2} {
-            set left [lindex $stack [expr {$i - 1}]]
+            set left_net [lindex $stack [expr {$i - 1}]]
             set name [lindex $stack $i]
-            set right [lindex $stack [expr {$i + 1}]]
+            set right_net [lindex $stack [expr {$i + 1}]]
             lassign $device($name) model drain gate source w l m
-            if {[lsort [list $left $right]] ne [lsort [list $drain $source]]} {
-                error "$name sits between $left and $right, not between $drain and $source"
+            if {[lsort [list $left_net $right_net]] ne [lsort [list $drain $source]]} {
+                error "$name sits between $left_net and $right_net, not between $drain and $source"
             }
-            set w [expr {$w * $m / double([dict get $counts $name])}]
+            if {$name ni $dummies} { set w [expr {$w * $m / double([dict get $counts $name])}] }
             set pitch [expr {$l + 0.29}]
-            set strip_offset [expr {-$side * ($w / 2.0 - 0.18)}]
-            set pad [expr {$w / 2.0 + $gate_offset}]
             set centre_x [expr {$strip + $pitch / 2.0}]
-            if {$i == 1} { lappend pins [list sd $left $strip $strip_offset] }
-            lappend fingers [list $model $w $l $centre_x [expr {-$side * $pad}]]
-            lappend pins [list gate $gate $centre_x [expr {$side * $pad}]]
+            set way $gate_way
+            if {$gate in $part(up)} { set way up } elseif {$gate in $part(down)} { set way down }
+            if {$way eq "up"} { set sign 1 } else { set sign -1 }
+            set pad [expr {$w / 2.0 + $gate_offset}]
+            set trim 100
+            if {[dict exists $part(trim) $name]} { set trim [dict get $part(trim) $name] }
+            lappend fingers [list $model $w $l $centre_x $way $trim]
+            lappend pins [list [channel_of $row $way] $gate $centre_x [expr {$sign * $pad}] gate $way]
+            lappend strips [list $left_net $strip $w]
             set strip [expr {$strip + $pitch}]
-            lappend pins [list sd $right $strip $strip_offset]
+            lappend strips [list $right_net $strip $w]
+        }
+        # a strip shared by two fingers is listed twice; keep the narrower
+        set merged {}
+        foreach item $strips {
+            lassign $item net strip_x w
+            if {[llength $merged] && abs([lindex $merged end 1] - $strip_x) < 0.001} {
+                set w [expr {min($w, [lindex $merged end 2])}]
+                set merged [lreplace $merged end end [list $net $strip_x $w]]
+            } else {
+                lappend merged $item
+            }
+        }
+        foreach item $merged {
+            lassign $item net strip_x w
+            set way $strip_way
+            if {$net in $part(up)} { set way up } elseif {$net in $part(down)} { set way down }
+            if {$way eq "up"} { set sign 1 } else { set sign -1 }
+            set via_x $strip_x
+            if {[dict exists $part(shift) $net]} {
+                set jog [dict get $part(shift) $net]
+                if {$strip_x < $centre} { set via_x [expr {$strip_x + $jog}] } else { set via_x [expr {$strip_x - $jog}] }
+            }
+            lappend pins [list [channel_of $row $way] $net $via_x [expr {$sign * ($w / 2.0 - 0.18)}] sd $way $strip_x]
         }
     }
     return [list $fingers $pins]
 }
 
-# A block is planned in its own x. Its groups of tracks are named after the
-# rows: nmos rows send gates down and strips up, pmos rows the other way.
-proc plan_block {block rows width} {
+# A block is planned in its own x. Each pin goes to a track of the channel
+# below or above its row; channel ci lies under row i. A split channel keeps
+# the tracks of the row below under those of the row above, so that their
+# stubs never meet, and a net in both halves gets a column.
+proc plan_block {block rows width split} {
     global plan
     set counts [finger_counts $rows]
-    foreach {row kind parts} $rows {
-        lassign [plan_row $kind $parts [expr {$width / 2.0}] $counts] fingers pins
-        set plan($block,$row,kind) $kind
+    set plan($block,rows) {}
+    set plan($block,channels) {}
+    foreach {row parts} $rows {
+        lassign [plan_row $row $parts [expr {$width / 2.0}] $counts] fingers pins
+        lappend plan($block,rows) $row
         set plan($block,$row,fingers) $fingers
-        set grouped {}
+        set named {}
         foreach pin $pins {
-            lassign $pin role net x offset
-            if {($kind eq "nmos") == ($role eq "gate")} { set group $row.below } else { set group $row.above }
-            lappend grouped [list $group $net $x $offset $role]
-            if {![info exists plan($block,$group,nets)]} { set plan($block,$group,nets) {} }
-            if {$net ni $plan($block,$group,nets)} { lappend plan($block,$group,nets) $net }
+            lassign $pin channel net x offset role way strip_x
+            if {$channel in $split} {
+                if {$way eq "up"} { append channel .lower } else { append channel .upper }
+            }
+            lappend named [list $channel $net $x $offset $role $way $strip_x]
+            if {$channel ni $plan($block,channels)} { lappend plan($block,channels) $channel }
+            if {![info exists plan($block,$channel,nets)]} { set plan($block,$channel,nets) {} }
+            if {$net ni $plan($block,$channel,nets)} { lappend plan($block,$channel,nets) $net }
         }
-        set plan($block,$row,pins) $grouped
+        set plan($block,$row,pins) $named
     }
     set plan($block,width) $width
-    set plan($block,used) {}
+    set plan($block,columns) {}
 }
 
 # ----------------------------------------------------------------------------
 # Columns
 # ----------------------------------------------------------------------------
-# A net that leaves its group rises on its own met4 column. Columns sit on a
-# 0.7 um grid about the block's centre line, mirrored nets take mirrored
-# columns, and no column crosses a capacitor but its own.
-proc slot_free {block k keep_out} {
+# A net that leaves its channel rises on a met4 column. Columns sit on a
+# 0.7 um grid about the block's centre line, and no column crosses a
+# capacitor but its own. Columns under the lowest row (zone low) and over it
+# (zone high) may share a slot. A column joins its net's tracks in the
+# channels it lists (all of them if none) and the far ends that the drawing
+# gives its tag.
+proc add_column {block net x {channels all} {tag ""}} {
+    global plan
+    if {$tag eq ""} { set tag $net }
+    lappend plan($block,columns) [list $net $x $channels $tag]
+}
+
+proc slot_x {block k} {
     global plan column_pitch
-    set x [expr {$plan($block,width) / 2.0 + $k * $column_pitch}]
-    if {$x < 2.0 || $x > $plan($block,width) - 2.0 || $k in $plan($block,used)} { return 0 }
+    return [expr {$plan($block,width) / 2.0 + $k * $column_pitch}]
+}
+
+proc slot_free {block k keep_out zone} {
+    global plan
+    set x [slot_x $block $k]
+    if {![info exists plan($block,used,$zone)]} { set plan($block,used,$zone) {} }
+    if {$x < 2.0 || $x > $plan($block,width) - 2.0 || $k in $plan($block,used,$zone)} { return 0 }
     foreach {from to} $keep_out { if {$x > $from && $x < $to} { return 0 } }
     return 1
 }
 
 # takes the free slot nearest to want, and its mirror image too if asked
-proc take_slot {block want keep_out {mirrored 0}} {
-    global plan column_pitch
-    set centre [expr {$plan($block,width) / 2.0}]
+proc take_slot {block want keep_out zone {mirrored 0}} {
+    global plan
     set best ""
     for {set k -40} {$k <= 40} {incr k} {
-        if {![slot_free $block $k $keep_out]} continue
-        if {$mirrored && ($k == 0 || ![slot_free $block [expr {-$k}] $keep_out])} continue
-        set x [expr {$centre + $k * $column_pitch}]
+        if {![slot_free $block $k $keep_out $zone]} continue
+        if {$mirrored && ($k == 0 || ![slot_free $block [expr {-$k}] $keep_out $zone])} continue
+        set x [slot_x $block $k]
         if {$best eq "" || abs($x - $want) < abs($best - $want)} {
             set best $x
             set best_k $k
         }
     }
     if {$best eq ""} { error "no free column near $want in $block" }
-    lappend plan($block,used) $best_k
-    if {$mirrored} { lappend plan($block,used) [expr {-$best_k}] }
+    lappend plan($block,used,$zone) $best_k
+    if {$mirrored} { lappend plan($block,used,$zone) [expr {-$best_k}] }
     return $best
 }
 
-# fixed: net and its places; pairs: mirrored nets; guarded: those of them
-# whose neighbouring slots stay empty; extra: nets that need a column besides
-# those in more than one group
-proc place_columns {block fixed pairs guarded keep_out extra} {
-    global plan column
-    foreach row {N1 N2 P1} {
+proc pin_mean {block net {channels all}} {
+    global plan
+    set xs {}
+    foreach row $plan($block,rows) {
         foreach pin $plan($block,$row,pins) {
-            lassign $pin group net x
-            lappend xs($net) $x
-            set groups($net,$group) 1
+            lassign $pin channel pin_net x
+            if {$pin_net eq $net && ($channels eq "all" || $channel in $channels)} { lappend xs $x }
         }
     }
+    if {$xs eq {}} { return [expr {$plan($block,width) / 2.0}] }
+    return [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+}
+
+# every net in more than one channel, or named in extra, gets a column
+proc place_free_columns {block keep_out extra} {
+    global plan
     set needed $extra
-    foreach net [array names xs] {
-        if {[llength [array names groups $net,*]] > 1 && $net ni $needed} { lappend needed $net }
+    foreach channel $plan($block,channels) {
+        foreach net $plan($block,$channel,nets) { lappend seen($net) $channel }
     }
-    foreach {net places} $fixed {
-        set column($block,$net) $places
-        set needed [lsearch -all -inline -not -exact $needed $net]
+    foreach net [array names seen] {
+        if {[llength $seen($net)] > 1 && $net ni $needed} { lappend needed $net }
     }
-    foreach {a b} $pairs {
-        set x [take_slot $block [expr {[tcl::mathop::+ {*}$xs($a)] / [llength $xs($a)]}] $keep_out 1]
-        if {$a in $guarded} {
-            set k [lindex $plan($block,used) end-1]
-            lappend plan($block,used) [expr {$k - 1}] [expr {$k + 1}] [expr {-$k - 1}] [expr {-$k + 1}]
-        }
-        set column($block,$a) [list $x]
-        set column($block,$b) [list [expr {$plan($block,width) - $x}]]
-        set needed [lsearch -all -inline -not -exact $needed $a]
-        set needed [lsearch -all -inline -not -exact $needed $b]
+    foreach column $plan($block,columns) {
+        set needed [lsearch -all -inline -not -exact $needed [lindex $column 0]]
     }
     foreach net [lsort $needed] {
-        if {[info exists xs($net)]} {
-            set want [expr {[tcl::mathop::+ {*}$xs($net)] / [llength $xs($net)]}]
-        } else {
-            set want [expr {$plan($block,width) / 2.0}]
-        }
-        set column($block,$net) [list [take_slot $block $want $keep_out]]
+        add_column $block $net [take_slot $block [pin_mean $block $net] $keep_out all]
     }
 }
 
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
-# Mirrored nets whose spans do not meet share one track, X on the left half
-# and Y on the right, so both see the same neighbours. Mirrored nets that
-# cross the centre line take tracks placed symmetrically about the shared
-# ones, between the supplies. A hand order replaces this where given.
-proc arrange_tracks {block pairs} {
-    global plan column track_order
-    foreach row {N1 N2 P1} {
-        foreach pin $plan($block,$row,pins) {
-            lassign $pin group net x
-            lappend xs($group,$net) $x
-        }
-    }
-    foreach key [array names plan $block,*,nets] {
-        set group [lindex [split $key ,] 1]
-        set nets $plan($key)
-        foreach net $nets {
-            set span $xs($group,$net)
-            if {[info exists column($block,$net)]} { set span [concat $span $column($block,$net)] }
-            set low($net) [lowest $span]
-            set high($net) [highest $span]
-        }
-
+# A channel's tracks are given bottom to top. A|B shares a track, A wholly
+# left of B; for a mirrored pair that puts each net on its own half, so both
+# see the same neighbours. A~B takes two tracks for a mirrored pair that has
+# pins on both halves: A runs on the lower track on the left and the upper on
+# the right, B the other way, and they cross at the centre line. A/ is a net
+# that the mirror keeps, drawn in two halves with a gap at the centre line.
+# Where no order is given, signals come first and supplies last.
+proc arrange_tracks {block orders} {
+    global plan
+    array set order $orders
+    foreach channel $plan($block,channels) {
+        set nets $plan($block,$channel,nets)
         set rows {}
-        set supplies {}
-        set first {}
-        set shared {}
-        set second {}
-        set paired {}
-        foreach {a b} $pairs {
-            if {$a ni $nets || $b ni $nets} continue
-            lappend paired $a $b
-            if {$high($a) + 0.8 < $low($b)} {
-                lappend shared [list $a $b]
-            } else {
-                lappend first [list $a]
-                set second [linsert $second 0 [list $b]]
-            }
-        }
-        foreach net $nets {
-            if {$net in {VSS VDDA}} {
-                lappend supplies [list $net]
-            } elseif {$net ni $paired} {
-                lappend rows [list $net]
-            }
-        }
-        set rows [concat $rows [lrange $supplies 0 0] $first $shared $second [lrange $supplies 1 1]]
-
-        if {[info exists track_order($block,$group)]} {
-            set rows {}
-            foreach row $track_order($block,$group) {
-                if {$row eq "-"} { lappend rows {} } else { lappend rows [split $row |] }
-            }
-            if {[lsort [concat {*}$rows]] ne [lsort $nets]} {
-                error "the track order of $block $group does not hold the nets $nets"
-            }
-            foreach row $rows {
-                if {[llength $row] == 2 && $high([lindex $row 0]) + 0.8 >= $low([lindex $row 1])} {
-                    error "[join $row |] in $block $group cannot share a track"
+        if {[info exists order($channel)]} {
+            foreach entry $order($channel) {
+                if {$entry eq "-"} {
+                    lappend rows {}
+                } elseif {[string index $entry end] eq "/"} {
+                    set net [string range $entry 0 end-1]
+                    set plan($block,$channel,halved,$net) 1
+                    lappend rows [list $net]
+                } elseif {[string first ~ $entry] > 0} {
+                    lassign [split $entry ~] a b
+                    set lower [llength $rows]
+                    set plan($block,$channel,twist,$a) [list $lower [expr {$lower + 1}]]
+                    set plan($block,$channel,twist,$b) [list [expr {$lower + 1}] $lower]
+                    set plan($block,$channel,twisted) [list $a $b $lower]
+                    lappend rows [list $a $b] [list $b $a]
+                } else {
+                    lappend rows [split $entry |]
                 }
             }
+            set listed [lsort -unique [concat {*}$rows]]
+            foreach net $nets {
+                if {$net ni $listed} { error "the tracks of $block $channel leave out $net" }
+            }
+        } else {
+            set supplies {}
+            foreach net $nets {
+                if {$net in {VSS VDDA}} { lappend supplies [list $net] } else { lappend rows [list $net] }
+            }
+            set rows [concat $rows [lsort $supplies]]
         }
-
-        set plan($block,$group,rows) $rows
+        set plan($block,$channel,rows) $rows
         set index 0
         foreach row $rows {
-            foreach net $row { set plan($block,$group,track,$net) $index }
+            foreach net $row {
+                if {![info exists plan($block,$channel,track,$net)]} {
+                    set plan($block,$channel,track,$net) $index
+                }
+            }
             incr index
         }
     }
+
+    # the upper half of a split channel starts over the lower one
+    foreach channel $plan($block,channels) {
+        set plan($block,$channel,base) [lindex [split $channel .] 0]
+        set plan($block,$channel,offset) 0
+        if {[string match *.upper $channel] && [info exists plan($block,[lindex [split $channel .] 0].lower,rows)]} {
+            set plan($block,$channel,offset) [llength $plan($block,[lindex [split $channel .] 0].lower,rows)]
+        }
+    }
+}
+
+proc part_of {block channel net x} {
+    global plan
+    if {![info exists plan($block,$channel,twist,$net)] && ![info exists plan($block,$channel,halved,$net)]} {
+        return all
+    }
+    if {$x < $plan($block,width) / 2.0} { return left } else { return right }
+}
+
+# the track of a net at x; a twisted net changes track at the centre line
+proc track_index {block channel net x} {
+    global plan
+    if {[info exists plan($block,$channel,twist,$net)]} {
+        lassign $plan($block,$channel,twist,$net) left right
+        if {$x < $plan($block,width) / 2.0} { set index $left } else { set index $right }
+    } else {
+        set index $plan($block,$channel,track,$net)
+    }
+    return [expr {$index + $plan($block,$channel,offset)}]
+}
+
+# Stubs that would overlap: two pins of one row a channel shares, too close
+# together, or a pin from below whose track is not under that of a pin from
+# above at the same place. Pins near a crossing must not pass its tracks.
+proc check_stubs {block} {
+    global plan crossover_reach
+    set centre [expr {$plan($block,width) / 2.0}]
+    set all {}
+    foreach row $plan($block,rows) {
+        foreach pin $plan($block,$row,pins) {
+            lassign $pin channel net x offset role way
+            lappend all [list $row $channel $net $x $way [track_index $block $channel $net $x]]
+        }
+    }
+    set count [llength $all]
+    set problems {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $all $i] row channel net x way index
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $all $j] other_row other_channel other_net other_x other_way other_index
+            if {$channel ne $other_channel || $net eq $other_net || abs($x - $other_x) >= 0.42} continue
+            if {$row eq $other_row} {
+                lappend problems "$row: stubs of $net and $other_net at $x and $other_x meet"
+            }
+            if {$way eq "up"} { set below $index; set above $other_index } else { set below $other_index; set above $index }
+            if {$below >= $above} {
+                lappend problems "$channel: the stubs of $net at $x and $other_net at $other_x cross"
+            }
+        }
+        if {[info exists plan($block,$channel,twisted)] && abs($x - $centre) < $crossover_reach + 0.9} {
+            set lower [expr {[lindex $plan($block,$channel,twisted) 2] + $plan($block,$channel,offset)}]
+            if {($way eq "up" && $index >= $lower) || ($way eq "down" && $index <= $lower + 1)} {
+                lappend problems "$channel: the stub of $net at $x passes the crossing"
+            }
+        }
+    }
+    if {$problems ne {}} { error "$block: [join $problems {; }]" }
 }
 
 # ----------------------------------------------------------------------------
 # Planning
 # ----------------------------------------------------------------------------
-plan_block unit $comparator_rows $unit_width
-plan_block bias $bias_rows $bias_width
+plan_block unit $comparator_rows $unit_width { c3 }
+plan_block bias $bias_rows $bias_width { c0 c1 c2 c3 c4 c5 }
 
 # X and DX capacitors sit left of the pmos row, Y and DY mirrored on the
 # right, each under its own column. A MIM cell's plate is centred 0.73 um
@@ -562,46 +790,102 @@ foreach name {XCDX XCX} {
     set x [expr {$x + $half + 0.4}]
 }
 set cap_keep_out [list 2.0 [expr {$x + 0.3}] [expr {$unit_width - $x - 0.3}] [expr {$unit_width - 2.0}]]
-set fixed {}
 foreach {name x} $small_caps {
-    set mirrored [dict get {XCX XCY XCDX XCDY} $name]
-    lappend small_caps $mirrored [expr {$unit_width - $x}]
-    lappend fixed [lindex $capacitor($name) 0] [list [expr {$x - 0.73}]]
-    lappend fixed [lindex $capacitor($mirrored) 0] [list [expr {$unit_width - $x + 0.73}]]
+    set image [mirrored $name]
+    lappend small_caps $image [expr {$unit_width - $x}]
+    set net [lindex $capacitor($name) 0]
+    add_column unit $net [expr {$x - 0.73}] c2
+    add_column unit [mirrored $net] [expr {$unit_width - $x + 0.73}] c2
 }
-foreach {net x} $side_columns { lappend fixed $net [list $x [expr {$unit_width - $x}]] }
-place_columns unit $fixed { N P QN QP N1 P1 Q QB INP INN REFP REFN } { N QN } $cap_keep_out \
-    { VBN INP INN CLK REFP REFN OUT VSS VDDA X Y DX DY }
+foreach {net x} $side_columns {
+    add_column unit $net $x
+    add_column unit $net [expr {$unit_width - $x}]
+    add_column bias $net $x
+    add_column bias $net [expr {$bias_width - $x}]
+}
 
-set fixed {}
-foreach {net x} $side_columns { lappend fixed $net [list $x [expr {$bias_width - $x}]] }
-place_columns bias $fixed {} {} {} { R00 R07 R14 VBN IREF PD VCM VSS VDDA }
-
-# two tap capacitor units side by side, each reached by its own column
+# Two tap capacitor units side by side, each reached by its own column.
 set tap_cap_half [expr {$tap_cap_side / 2.0 + 0.93}]
 set tap_caps [list [expr {$unit_width / 2.0 - $tap_cap_half - 0.2}] [expr {$unit_width / 2.0 + $tap_cap_half + 0.2}]]
 set tap_columns {}
-foreach x $tap_caps { lappend tap_columns [take_slot unit [expr {$x - 0.73}] $cap_keep_out] }
+foreach x $tap_caps { lappend tap_columns [take_slot unit [expr {$x - 0.73}] $cap_keep_out low] }
 
-# Hand orders for the comparator's gate groups and its input drains, first
-# track at the bottom. The tail bias stays off the inputs. X|Y takes the
-# track farthest from its row, which no other net's stub crosses, and the
-# clock and enable nets take those nearest the row, whose stubs cross none.
-set track_order(unit,N1.below) { INP REFP REFN INN VSS VBN }
-set track_order(unit,N1.above) { SA DX DY SB VSS }
-set track_order(unit,N2.below) { X|Y N1|P1 N P QB Q VBN EN ENB DETB DET CLKB CLK }
-set track_order(unit,P1.above) { CLK ENB DETB DET Q QB P N X|Y - }
+# Columns of the comparator. Nets that the mirror keeps rise on a pair of
+# columns, so that both halves see them alike. Slots -4 to 4 stay free, so
+# that no column passes near a crossing at the centre line, and DET keeps
+# away from the clock.
+proc take_fixed_slot {block k zone} {
+    global plan
+    if {![info exists plan($block,used,$zone)]} { set plan($block,used,$zone) {} }
+    if {$k in $plan($block,used,$zone)} { error "slot $k of $block is taken twice" }
+    lappend plan($block,used,$zone) $k
+    return [slot_x $block $k]
+}
 
-arrange_tracks unit { X Y DX DY N P QN QP N1 P1 Q QB }
+proc column_pair {net k channels} {
+    global unit_width
+    set x [take_fixed_slot unit [expr {-$k}] high]
+    take_fixed_slot unit $k high
+    add_column unit $net $x $channels
+    add_column unit [mirrored $net] [expr {$unit_width - $x}] $channels
+}
+
+lappend plan(unit,used,high) -4 -2 -1 0 1 2 4
+foreach {net k} { DET 3 N1 5 DX 7 QN 8 N 9 ENB 10 EN 11 Q 12 } { column_pair $net $k all }
+foreach net { INP REFP VBN } {
+    set x [take_slot unit [pin_mean unit $net c0] $cap_keep_out low 1]
+    if {$x > $unit_width / 2.0} { set x [expr {$unit_width - $x}] }
+    add_column unit $net $x c0
+    add_column unit [mirrored $net] [expr {$unit_width - $x}] c0
+}
+
+# The clock comes down on a pair of columns outboard of the reset devices,
+# and the left one also feeds the clock inverter. The reset track is broken
+# at the centre line, where DET rises between its halves.
+column_pair CLK 24 c3.lower
+lset plan(unit,columns) end-1 2 { c3.lower c3.upper c5 }
+
+# the logic's own nets rise on single columns in the top rows, clear of the
+# capacitors
+foreach {net channels tag} { CLKB all CLKB DETB all DETB OUT c4 OUT VBN c5 VBN.top } {
+    add_column unit $net [take_slot unit [pin_mean unit $net $channels] {} high] $channels $tag
+}
+
+place_free_columns bias {} { R00 R07 R14 VBN IREF PD VCM VSS VDDA }
+
+# Track orders of the comparator, first track at the bottom. The inputs and
+# the integration nodes keep to the lower channels, the clock and the logic
+# to the upper ones, with supply tracks between.
+set comparator_tracks {
+    c0       { VBN VSS REFP|REFN INP|INN }
+    c1       { SA|SB DX~DY VSS LT QN|QP N|P ENB EN }
+    c2       { ENB VSS DX|DY X|Y N1|P1 QN|QP VDDA P~N }
+    c3.lower { CLK/ N|P VDDA DET }
+    c3.upper { CLK DETB ENB QB~Q DET }
+    c4       { VDDA CLKB DET DETB ENB EN OUT Q|QB VSS }
+    c5       { QB~Q N1|P1 DET ENB CLKB|DETB VBN CLK }
+}
+
+# Tracks of these nets keep their own extent in the top rows; every other
+# track of the comparator also spans the mirror image of its partner's, so
+# that the hold latch sees the logic alike from both sides.
+set unmirrored_tracks {
+    c3.upper { CLK DETB }
+    c4       { CLKB DETB OUT }
+    c5       { CLK CLKB DETB VBN }
+}
+
+arrange_tracks unit $comparator_tracks
 arrange_tracks bias {}
+check_stubs unit
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 # Bottom to top: the tap capacitors with the ladder under them, the VSS plate
-# rail, the global tracks, each row between its groups of tracks, and the
-# clock track, kept away from the inputs. Track counts and row heights are
-# the larger of the two blocks', so rails, rows and wells line up.
+# rail, the global tracks, then each row between its channels, and the global
+# tracks on top. Track counts and row heights are the larger of the two
+# blocks', so rails, rows and wells line up.
 set index 0
 foreach net $band_nets {
     if {$net ne "-"} { set band_y($net) [expr {$band_base + $index * $track_pitch}] }
@@ -609,13 +893,17 @@ foreach net $band_nets {
 }
 set y [expr {$band_base + ($index - 1) * $track_pitch + 0.5}]
 
-proc group_tracks {group} {
+proc channel_tracks {base} {
     global plan
     set count 0
     foreach block {unit bias} {
-        if {[info exists plan($block,$group,rows)]} {
-            set count [expr {max($count, [llength $plan($block,$group,rows)])}]
+        set tracks 0
+        foreach channel $plan($block,channels) {
+            if {[lindex [split $channel .] 0] eq $base} {
+                set tracks [expr {$tracks + [llength $plan($block,$channel,rows)]}]
+            }
         }
+        set count [expr {max($count, $tracks)}]
     }
     return $count
 }
@@ -624,110 +912,213 @@ proc row_width {row} {
     global plan
     set widest 0
     foreach block {unit bias} {
+        if {![info exists plan($block,$row,fingers)]} continue
         foreach finger $plan($block,$row,fingers) { set widest [expr {max($widest, [lindex $finger 1])}] }
     }
     return $widest
 }
 
-proc add_group {group} {
-    global y group_y track_pitch
-    set group_y($group) [expr {$y + 0.34}]
-    set y [expr {$y + 0.68 + max(0, [group_tracks $group] - 1) * $track_pitch + 0.3}]
+proc add_channel {channel} {
+    global y channel_y track_pitch
+    set channel_y($channel) [expr {$y + 0.34}]
+    set y [expr {$y + 0.68 + max(0, [channel_tracks $channel] - 1) * $track_pitch + 0.3}]
 }
 
-foreach row {N1 N2 P1} {
+# tap strip of each row: p below N1 and N2, n above P1 (P2 shares its well),
+# p above N3
+array set row_tap { N1 below N2 below P1 above P2 none N3 above }
+set index 0
+foreach row $row_names {
     set w [row_width $row]
-    add_group $row.below
-    if {$plan(unit,$row,kind) eq "nmos"} {
-        set tap_y($row) [expr {$y + 0.4}]
-        set row_y($row) [expr {$tap_y($row) + 0.8 + $w / 2.0 + 0.44}]
-        set y [expr {$row_y($row) + $w / 2.0 + 0.44 + 0.3}]
-    } else {
-        set row_y($row) [expr {$y + $w / 2.0 + 0.485}]
-        set tap_y($row) [expr {$row_y($row) + $w / 2.0 + 0.485 + 0.4}]
-        set well($row) [list [expr {$row_y($row) - $w / 2.0 - 0.8}] [expr {$tap_y($row) + 0.8}]]
-        set y [expr {$tap_y($row) + 0.445 + 0.4}]
+    add_channel c$index
+    switch "$row_kind($row) $row_tap($row)" {
+        "nmos below" {
+            set tap_y($row) [expr {$y + 0.4}]
+            set row_y($row) [expr {$tap_y($row) + 0.8 + $w / 2.0 + 0.44}]
+            set y [expr {$row_y($row) + $w / 2.0 + 0.44 + 0.3}]
+        }
+        "nmos above" {
+            set row_y($row) [expr {$y + $w / 2.0 + 0.44}]
+            set tap_y($row) [expr {$row_y($row) + $w / 2.0 + 0.8}]
+            set y [expr {$tap_y($row) + 0.445 + 0.4}]
+        }
+        "pmos above" {
+            set row_y($row) [expr {$y + $w / 2.0 + 0.485}]
+            set tap_y($row) [expr {$row_y($row) + $w / 2.0 + 0.485 + 0.4}]
+            set y [expr {$tap_y($row) + 0.445 + 0.4}]
+        }
+        "pmos none" {
+            set row_y($row) [expr {$y + $w / 2.0 + 0.485}]
+            set y [expr {$row_y($row) + $w / 2.0 + 0.485 + 0.3}]
+        }
     }
-    add_group $row.above
+    incr index
 }
-set clock_y [expr {$y + 0.34}]
-set top_y [expr {$clock_y + 0.17 + 0.6}]
+add_channel c$index
+set well [list [expr {$row_y(P1) - [row_width P1] / 2.0 - 0.8}] \
+    [expr {$row_y(P2) + [row_width P2] / 2.0 + 0.8}]]
+
+set index 0
+foreach net $top_nets {
+    set top_y($net) [expr {$y + 0.34 + $index * $track_pitch}]
+    incr index
+}
+set y [expr {$y + $index * $track_pitch + 0.3}]
+set clock_y $top_y(CLK)
+set top_edge [expr {$y + 0.6}]
 set array_width [expr {$bias_width + $units * $unit_width}]
 
-proc track_y {block group net} {
-    global plan group_y track_pitch
-    return [expr {$group_y($group) + $plan($block,$group,track,$net) * $track_pitch}]
+proc track_y {block channel net x} {
+    global plan channel_y track_pitch
+    return [expr {$channel_y($plan($block,$channel,base)) + [track_index $block $channel $net $x] * $track_pitch}]
 }
 
 # ----------------------------------------------------------------------------
 # Drawing a block
 # ----------------------------------------------------------------------------
-# ends gives, for each net, the far ends of its column besides its tracks:
-# a global track, a via stack down to a tap strip, or an open end.
-proc draw_block {block x0 ends} {
-    global plan column row_y group_y track_width column_width stub_width
+# ends gives, for each column tag, the far ends of its columns besides their
+# tracks: a global track, a via stack down to a tap strip, or an open end.
+proc draw_block {block x0 ends {unmirrored {}}} {
+    global plan row_y channel_y track_pitch track_width column_width stub_width crossover_reach
+
+    set width $plan($block,width)
+    set centre [expr {$width / 2.0}]
 
     # devices
-    foreach row {N1 N2 P1} {
+    foreach row $plan($block,rows) {
         foreach finger $plan($block,$row,fingers) {
-            lassign $finger model w l x spare
-            place [mos_cell $model $w $l] [expr {$x0 + $x}] $row_y($row)
-            centred m1 [expr {$x0 + $x}] [expr {$row_y($row) + $spare}] 0.36 0.26
+            lassign $finger model w l x way trim
+            set cell [mos_cell $model $w $l $way $trim]
+            place $cell [expr {$x0 + $x}] [expr {$row_y($row) - [diffusion_centre $cell]}]
+        }
+    }
+
+    # track extents, a twisted net in two parts
+    array set span {}
+    foreach row $plan($block,rows) {
+        foreach pin $plan($block,$row,pins) {
+            lassign $pin channel net x
+            lappend span($channel,$net,[part_of $block $channel $net $x]) $x
+        }
+    }
+    foreach column $plan($block,columns) {
+        lassign $column net x channels
+        foreach channel $plan($block,channels) {
+            if {$channels ne "all" && $channel ni $channels} continue
+            if {$net in $plan($block,$channel,nets)} {
+                lappend span($channel,$net,[part_of $block $channel $net $x]) $x
+            }
+        }
+    }
+    foreach key [array names span] {
+        set extent($key) [list [lowest $span($key)] [highest $span($key)]]
+    }
+    if {$block eq "unit"} {
+        array set keep $unmirrored
+        foreach key [array names span] {
+            lassign [split $key ,] channel net part
+            if {[info exists keep($channel)] && $net in $keep($channel)} continue
+            set image [join [list $channel [mirrored $net] [dict get {all all left right right left} $part]] ,]
+            if {![info exists span($image)]} continue
+            lassign $extent($key) low high
+            set low [expr {min($low, $width - [highest $span($image)])}]
+            set high [expr {max($high, $width - [lowest $span($image)])}]
+            if {abs($low - [lindex $extent($key) 0]) > 0.001 || abs($high - [lindex $extent($key) 1]) > 0.001} {
+                puts "mirror extends $net in $channel ($part) to $low $high"
+            }
+            set extent($key) [list $low $high]
         }
     }
 
     # stubs from contacts to tracks
-    array set span {}
-    foreach row {N1 N2 P1} {
+    foreach row $plan($block,rows) {
         foreach pin $plan($block,$row,pins) {
-            lassign $pin group net x offset role
-            set y [track_y $block $group $net]
+            lassign $pin channel net x offset role way strip_x
+            set y [track_y $block $channel $net $x]
             set pin_y [expr {$row_y($row) + $offset}]
+            if {$strip_x ne "" && abs($strip_x - $x) > 0.001} {
+                paint_rect m1 [expr {$x0 + min($x, $strip_x) - 0.13}] [expr {$pin_y - 0.13}] \
+                    [expr {$x0 + max($x, $strip_x) + 0.13}] [expr {$pin_y + 0.13}]
+            }
             set x [expr {$x0 + $x}]
             if {$role eq "sd"} { via via1 $x $pin_y y } else { via via1 $x $pin_y x }
             paint_rect m2 [expr {$x - $stub_width / 2.0}] [expr {min($pin_y, $y)}] \
                 [expr {$x + $stub_width / 2.0}] [expr {max($pin_y, $y)}]
             via via2 $x $y
-            lappend span($group,$net) $x
         }
     }
 
     # columns
-    foreach key [array names column $block,*] {
-        set net [lindex [split $key ,] 1]
-        set far {}
-        if {[dict exists $ends $net]} { set far [dict get $ends $net] }
-        foreach x $column($key) {
-            set x [expr {$x0 + $x}]
-            set ys {}
-            foreach group [array names group_y] {
-                if {[info exists span($group,$net)]} {
-                    set y [track_y $block $group $net]
-                    via via3 $x $y
-                    lappend ys $y
-                    lappend span($group,$net) $x
-                }
-            }
-            foreach {kind y} $far {
-                lappend ys $y
-                switch $kind {
-                    track { via via3 $x $y }
-                    stack { via_stack $x $y }
-                }
-            }
-            if {[llength $ys] < 2} { error "the column of $net in $block reaches one point only" }
-            paint_rect m4 [expr {$x - $column_width / 2.0}] [expr {[lowest $ys] - 0.165}] \
-                [expr {$x + $column_width / 2.0}] [expr {[highest $ys] + 0.165}]
+    foreach column $plan($block,columns) {
+        lassign $column net x channels tag
+        set ys {}
+        foreach channel $plan($block,channels) {
+            if {$channels ne "all" && $channel ni $channels} continue
+            if {![info exists span($channel,$net,[part_of $block $channel $net $x])]} continue
+            set y [track_y $block $channel $net $x]
+            via via3 [expr {$x0 + $x}] $y
+            lappend ys $y
         }
+        set far {}
+        if {[dict exists $ends $tag]} { set far [dict get $ends $tag] }
+        foreach {kind y} $far {
+            lappend ys $y
+            switch $kind {
+                track { via via3 [expr {$x0 + $x}] $y }
+                stack { via_stack [expr {$x0 + $x}] $y }
+            }
+        }
+        if {[llength $ys] < 2} { error "the column of $net in $block at $x reaches one point only" }
+        paint_rect m4 [expr {$x0 + $x - $column_width / 2.0}] [expr {[lowest $ys] - 0.165}] \
+            [expr {$x0 + $x + $column_width / 2.0}] [expr {[highest $ys] + 0.165}]
     }
 
-    # tracks
-    foreach key [array names span] {
-        lassign [split $key ,] group net
-        set y [track_y $block $group $net]
-        set xs [lsort -real $span($key)]
-        paint_rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $track_width / 2.0}] \
-            [expr {[lindex $xs end] + 0.25}] [expr {$y + $track_width / 2.0}]
+    # tracks; a twisted part stops at its crossing
+    foreach key [array names extent] {
+        lassign [split $key ,] channel net part
+        lassign $extent($key) low high
+        set low [expr {$low - 0.25}]
+        set high [expr {$high + 0.25}]
+        if {[info exists plan($block,$channel,halved,$net)]} {
+            set x $low
+        } elseif {$part eq "left"} {
+            set high [expr {$centre - $crossover_reach}]
+            set x $low
+        } elseif {$part eq "right"} {
+            set low [expr {$centre + $crossover_reach}]
+            set x $high
+        } else {
+            set x $low
+        }
+        # a track that only joins a stub to its column still needs met3's
+        # minimum area
+        if {$high - $low < 0.72} {
+            set middle [expr {($low + $high) / 2.0}]
+            set low [expr {$middle - 0.36}]
+            set high [expr {$middle + 0.36}]
+        }
+        set y [track_y $block $channel $net $x]
+        paint_rect m3 [expr {$x0 + $low}] [expr {$y - $track_width / 2.0}] \
+            [expr {$x0 + $high}] [expr {$y + $track_width / 2.0}]
+    }
+
+    # Crossings at the centre line. The first net of a pair changes track on
+    # met2, the second on met4 along the mirror image of the same path.
+    foreach channel $plan($block,channels) {
+        if {![info exists plan($block,$channel,twisted)]} continue
+        set lower [expr {[lindex $plan($block,$channel,twisted) 2] + $plan($block,$channel,offset)}]
+        set low_y [expr {$channel_y($plan($block,$channel,base)) + $lower * $track_pitch}]
+        set high_y [expr {$low_y + $track_pitch}]
+        set left [expr {$x0 + $centre - $crossover_reach}]
+        set right [expr {$x0 + $centre + $crossover_reach}]
+        via via2 $left $low_y
+        paint_rect m2 [expr {$left - 0.14}] [expr {$low_y - 0.14}] [expr {$right + 0.14}] [expr {$low_y + 0.14}]
+        paint_rect m2 [expr {$right - 0.14}] [expr {$low_y - 0.14}] [expr {$right + 0.14}] $high_y
+        via via2 $right $high_y
+        via via3 $right $low_y
+        paint_rect m4 [expr {$left - 0.165}] [expr {$low_y - 0.165}] [expr {$right + 0.165}] [expr {$low_y + 0.165}]
+        paint_rect m4 [expr {$left - 0.165}] [expr {$low_y - 0.165}] [expr {$left + 0.165}] [expr {$high_y + 0.165}]
+        via via3 $left $high_y
     }
 }
 
@@ -747,17 +1138,21 @@ cellname rename (UNNAMED) arcif_flash
 # tap capacitors' own met4 strips.
 set supply_ends [list \
     VSS  [list track [expr {[lindex $vss_rail 1] - 0.2}] \
-              stack [expr {$tap_y(N1) + 0.3}] stack [expr {$tap_y(N2) + 0.3}]] \
+              stack [expr {$tap_y(N1) + 0.3}] stack [expr {$tap_y(N2) + 0.3}] \
+              stack [expr {$tap_y(N3) + 0.3}] track $top_y(VSS)] \
     VDDA [list stack [expr {$tap_y(P1) + 0.3}]]]
 
 # span sink, servo and tail bias
 set ends $supply_ends
-foreach net { R00 R07 R14 VBN } { lappend ends $net [list track $band_y($net)] }
+foreach net { R00 R07 R14 } { lappend ends $net [list track $band_y($net)] }
+lappend ends VBN [list track $band_y(VBN) track $top_y(VBN)]
 foreach net { IREF PD VCM } { lappend ends $net [list open 0.3] }
 draw_block bias 0 $ends
-foreach net { IREF PD VCM } {
-    set x [lindex $column(bias,$net) 0]
-    pin_label $net m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] 0.6
+foreach column $plan(bias,columns) {
+    lassign $column net x
+    if {$net in { IREF PD VCM }} {
+        pin_label $net m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] 0.6
+    }
 }
 
 # comparator units
@@ -769,16 +1164,22 @@ for {set k 1} {$k <= $units} {incr k} {
 
     set ends $supply_ends
     dict lappend ends VSS track $cap_y
-    foreach net { VBN INP INN } { lappend ends $net [list track $band_y($net)] }
+    foreach net { INP INN } { lappend ends $net [list track $band_y($net)] }
+    lappend ends VBN [list track $band_y(VBN)] VBN.top [list track $top_y(VBN)]
     lappend ends CLK [list track $clock_y]
     lappend ends REFP [list track $band_y($refp)] REFN [list track $band_y($refn)]
-    lappend ends OUT [list open [expr {$top_y - 0.3}]]
+    lappend ends OUT [list open [expr {$top_edge - 0.3}]]
     foreach net { X Y DX DY } { lappend ends $net [list open $cap_y] }
-    draw_block unit $x0 $ends
+    draw_block unit $x0 $ends $unmirrored_tracks
 
     # output pin at the top edge
-    set x [expr {$x0 + [lindex $column(unit,OUT) 0]}]
-    pin_label T$k m4 [expr {$x - 0.17}] [expr {$top_y - 0.6}] [expr {$x + 0.17}] $top_y
+    foreach column $plan(unit,columns) {
+        lassign $column net x
+        if {$net eq "OUT"} {
+            set x [expr {$x0 + $x}]
+            pin_label T$k m4 [expr {$x - 0.17}] [expr {$top_edge - 0.6}] [expr {$x + 0.17}] $top_edge
+        }
+    }
 
     # integration capacitors on one met3 plate a side, tied to the VSS columns
     foreach {name x} $small_caps {
@@ -823,22 +1224,34 @@ for {set k 1} {$k <= $units} {incr k} {
 # ----------------------------------------------------------------------------
 # Rails, wells and global tracks
 # ----------------------------------------------------------------------------
-tap_strip p 0.3 [expr {$array_width - 0.3}] $tap_y(N1)
-tap_strip p 0.3 [expr {$array_width - 0.3}] $tap_y(N2)
-tap_strip n 0.3 [expr {$array_width - 0.3}] $tap_y(P1)
-paint_rect nwell 0 [lindex $well(P1) 0] $array_width [lindex $well(P1) 1]
+foreach row $row_names {
+    switch "$row_kind($row) $row_tap($row)" {
+        "nmos below" - "nmos above" { tap_strip p 0.3 [expr {$array_width - 0.3}] $tap_y($row) }
+        "pmos above" { tap_strip n 0.3 [expr {$array_width - 0.3}] $tap_y($row) }
+    }
+}
+paint_rect nwell 0 [lindex $well 0] $array_width [lindex $well 1]
 paint_rect m3 0 [lindex $vss_rail 0] $array_width [lindex $vss_rail 1]
-set band_y(CLK) $clock_y
 foreach net [array names band_y] {
     paint_rect m3 0 [expr {$band_y($net) - $track_width / 2.0}] $array_width [expr {$band_y($net) + $track_width / 2.0}]
+}
+foreach net [array names top_y] {
+    paint_rect m3 0 [expr {$top_y($net) - $track_width / 2.0}] $array_width [expr {$top_y($net) + $track_width / 2.0}]
 }
 
 # ----------------------------------------------------------------------------
 # Port labels
 # ----------------------------------------------------------------------------
-foreach net { INP INN CLK } {
+foreach net { INP INN } {
     pin_label $net m3 0.1 [expr {$band_y($net) - 0.1}] 0.5 [expr {$band_y($net) + 0.1}]
 }
+pin_label CLK m3 0.1 [expr {$clock_y - 0.1}] 0.5 [expr {$clock_y + 0.1}]
+
+# ladder nodes that the testbenches probe
+foreach net { R00 R07 R14 } {
+    pin_label $net m3 0.1 [expr {$band_y($net) - 0.1}] 0.5 [expr {$band_y($net) + 0.1}]
+}
+
 pin_label VSS m1 0.4 [expr {$tap_y(N1) + 0.2}] 0.8 [expr {$tap_y(N1) + 0.4}]
 pin_label VDDA m1 0.4 [expr {$tap_y(P1) + 0.2}] 0.8 [expr {$tap_y(P1) + 0.4}]
 

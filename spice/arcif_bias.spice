@@ -82,9 +82,12 @@ XCC   CZ    VR                sky130_fd_pr__cap_mim_m3_1  w=7     l=7           
 XMR   VR    OUT   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ L = 4 halves mirror mismatch
 XMI   IREF  OUT   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4     l=4     ad=1.16  as=1.16  pd=8.58  ps=8.58       $ matches XMR
 
-* RR is 23 units of 3.6 kOhm, each equal to the ladder replica, so the head
-* resistance cancels in the span. The sense unit carries no current and gives
-* the loop a series element where a test signal can be injected.
+* RR is 23 units of 3.6 kOhm. A unit's head is about 6% of it, while the
+* ladder's 5.73 um segments carry heads of 14 to 31% of theirs, so the head
+* does not cancel in the span: a corner that moves head against body moves
+* the span a little, -0.04 to +0.06 dB at the four corners (bias bench). The
+* sense unit carries no current and gives the loop a series element where a
+* test signal can be injected.
 XRS   VR    VS    VSS         sky130_fd_pr__res_high_po   w=1.41  l=14.41                                          $ sense unit
 XR01  VR    R01   VSS         sky130_fd_pr__res_high_po   w=1.41  l=14.41                                          $ unit
 XR02  R01   R02   VSS         sky130_fd_pr__res_high_po   w=1.41  l=14.41                                          $ unit

@@ -67,11 +67,12 @@ XAGC   VDDD VSS CLK RST_N PD MODE0 MODE1 GSET0 GSET1 GSET2 GSET3
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* VGA to array and along the array, about 350 um of metal 2 a side
-CWOP   OUTP  VSS  60f
-CWON   OUTN  VSS  60f
-* comparator clock spine
-CWCK   CLKC  VSS  80f
+* VGA to the array, about 150 um of metal 2 a side. The tracks along the
+* array and its clock spine are in the array's extraction.
+CWOP   OUTP  VSS  20f
+CWON   OUTN  VSS  20f
+* clock buffer to the array
+CWCK   CLKC  VSS  20f
 CWPD   PDA   VSS  30f
 CWVC   VCM   VSS  20f
 CWIR   IREF  VSS  20f

@@ -29,8 +29,10 @@ XSNK R00  IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16 as=1.16 p
 * ----------------------------------------------------------------------------
 * Ladder
 * ----------------------------------------------------------------------------
-* Every segment is 5.73 um wide, so each carries the same head resistance and
-* a shift of head against body at a corner moves no tap fraction. Each is
+* Every segment is 5.73 um wide with the same head, about 59 Ohm at one end
+* and 14 to 31% of a segment. A 12.5% shift of the head against the body,
+* the head's own corner spread, moves the thresholds by up to 2.3 mV against
+* the outer span (worked from the segment values below). Each is
 * 1.4% below its Lloyd-Max value for 360.1 mV at 100 uA, because the array's
 * thresholds sit 1.4% beyond their taps (tt, thresholds bench).
 XL01 R01  R00  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.980   $ 412.0 Ohm
@@ -89,8 +91,12 @@ XC14B R14  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22   $ 1 pF
 * ----------------------------------------------------------------------------
 * The VCM side of the pair is mirrored into the ladder top, so the ladder
 * capacitance is the only integrator in the loop and no compensation is
-* needed. The tail copies IREF rather than the constant-gm current, so the pair balances when the
-* pass device carries the ladder current at every corner. The pass device is
+* needed. The price of that low-gain pair is a midpoint offset that follows
+* the pass device's mirror ratio: +4 mV at tt, -23 mV at ss_cold, where the
+* pass device has 156 mV of headroom, and +24 mV at ff_hot (operating point,
+* VGA at code 6). The four-input comparators compare the signal with the
+* ladder pair by pair, so a common-mode difference of that size does not
+* move their thresholds (thresholds bench). The pass device is
 * low-threshold, because the pair cannot pull its gate far enough below VDDA
 * for a standard PMOS at ss_cold.
 XOT  OTS  IREF VSS  VSS  sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58         $ 10 uA, copy of IREF
