@@ -25,7 +25,7 @@ VCK    CKS    0      pulse(0 {vddd} {start} {edge} {edge} {period/2-edge} {perio
 RCK    CKS    CLK    50
 
 XCKG   PD     CLK    0      0      VDDD   VDDD   CLKG   sky130_fd_sc_hd__and2b_1
-XCKB   CLKG   0      0      VCLOCK VCLOCK CLKC          sky130_fd_sc_hd__clkbuf_8
+XCKB   CLKG   0      0      VCLOCK VCLOCK CLKC          sky130_fd_sc_hd__clkbuf_16
 XPDB   PD     0      0      VDDA   VDDA   PDA           sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------

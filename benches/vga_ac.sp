@@ -81,7 +81,7 @@ Xdut   vdda 0 pd inp inn outp outn vcm ib1 ib2 ib3
 * The comparator array in reset, on its own ladder, with the macro's wiring
 Xflash vbias 0 pd clkc outp outn vcm iref
 +      t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 arcif_flash
-Xclk   0 0 0 vbias vbias clkc sky130_fd_sc_hd__clkbuf_8
+Xclk   0 0 0 vbias vbias clkc sky130_fd_sc_hd__clkbuf_16
 Cwirep outp 0 20f
 Cwiren outn 0 20f
 Cwirec clkc 0 20f

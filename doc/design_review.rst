@@ -7,7 +7,8 @@ ARCIF design review record
 
 The architecture was reviewed before circuit work by reviewers who had no part in it. Each fault
 they could show is kept below with its failing case, its severity, the fix taken into the design and
-the test or run that covers it. A second reading of the plan added the cases R23 to R25. The last
+the test or run that covers it. A second reading of the plan added the cases R23 to R25, and a review of the first cut's netlists and
+waveforms added R26 to R38. The last
 column says whether that test exists in the project now; "pending" rows stand in signoff/pending.
 
 2. Findings
@@ -194,6 +195,85 @@ The table lists every finding in the order it was raised.
        from the gain that gives 150 mV.
      - agc_rms
      - pending (model)
+
+   * - R26
+     - The comparators kick the VGA output by 36 mV at tt and up to 60 mV at ss_cold inside the
+       decision window, because X and Y fall into the pair drains and the cascodes leave
+       saturation; codes 0 and 15 never appear at ss_cold.
+     - high
+     - Integration ends on a detector of X and Y at a swing that keeps the cascodes saturated; the
+       cascodes are gated by EN and the pair drains are steered to VDDA when integration ends.
+     - kick_mv of the thresholds bench at every corner; channel_all_codes
+     - yes
+   * - R27
+     - The exact share at ss_cold falls to 63% from the gain, the compression and the flash.
+     - medium
+     - R26 for the flash; a second exact share with the gain fitted.
+     - exact_fitted_pct and gain_fitted_db in channel and channel_ends
+     - yes (model_match pending)
+   * - R28
+     - The threshold bench drives the array from fixed sinks at another common mode.
+     - high
+     - arcif_vga with its own bias drives the array at code 6 through the macro's wire load, by DC
+       steps of its input through 50 Ohm.
+     - threshold_error (30 samples), threshold_span at every corner
+     - yes
+   * - R29
+     - Decisions at ss_cold settle after the AGC's capture edge.
+     - medium
+     - Shorter integration; the bench reads just before the capture edge.
+     - decision_margin at every corner
+     - yes
+   * - R30
+     - A dead outer comparator passes the channel rows; the delay window spans 1.7 periods.
+     - high
+     - A slow sweep past both outer thresholds by at least 2 dB must show all 16 codes; delay
+       window -4 to +8 ns.
+     - channel_all_codes, channel_sweep_margin at every corner
+     - yes
+   * - R31
+     - The ladder servo's pass device has 156 mV of headroom at ss_cold.
+     - medium
+     - Headroom and servo offset printed at every corner; the four-input pairs cancel the offset.
+     - pass_headroom_mv and servo_offset_mv of the thresholds bench
+     - printed; headroom unchanged
+   * - R32
+     - DET is pulled below VSS and P above VDDA.
+     - low
+     - A keeper on DET (XKD) and reset devices on P, N, QP and QN.
+     - comparator waveforms at the worst corner
+     - run once (section 6)
+   * - R33
+     - The head resistance does not cancel in the span as commented.
+     - low
+     - Comments now say what holds; the spans were run at every corner.
+     - span_reference_error, threshold_span
+     - yes
+   * - R34, R36
+     - CI time grows past its aim; the CPU sum did not close.
+     - high
+     - Tighter benches and a CPU table; CI prints its wall time and CPU.
+     - .ci/run output; README CPU table
+     - printed; aim missed (signoff/pending)
+   * - R35
+     - An earlier end of integration raises the comparator offset.
+     - high
+     - Offset sigma held by a row, bought with integration swing and latch device choice.
+     - comparator_offset_sigma (30 samples)
+     - yes
+   * - R37
+     - Three planted faults could not fail their checks.
+     - high
+     - Start-up gate tied so the device never kicks; wrong tap in the layout script with
+       build = "make layout"; span-mirror fault in the bias.
+     - [[fault]] startup_gate, wrong_tap
+     - two yes; span mirror and gain-step faults pending (model)
+   * - R38
+     - Active power defined two ways.
+     - medium
+     - Channel power plus the flow's logic power, held at tt.
+     - a row beside active_power
+     - pending (flow)
 
 3. Runs behind R23 to R25
 =========================

@@ -63,9 +63,7 @@ set device(XOP)  {  pfet_01v8      OUT   QB    VDDA    1.68  0.15  1 }
 set device(XDM) [list nfet_01v8 VSS VSS VSS [expr {[lindex $device(XA1) 4] / 2.0}] [lindex $device(XA1) 5] 1]
 set dummies { XDM }
 
-# integration and hand-over capacitors (top plate, w = l)
-set capacitor(XCX)  { X   2 }
-set capacitor(XCY)  { Y   2 }
+# hand-over capacitors (top plate, w = l)
 set capacitor(XCDX) { DX  3 }
 set capacitor(XCDY) { DY  3 }
 
@@ -156,9 +154,18 @@ proc mirror_stack {stack} {
 # lvtn must clear the other gate by 0.36 um.
 #
 # Every net that the mirror swaps stays in the symmetric part. The clock
-# inverter, the detector reset and keeper, and the enable and output
-# inverters are drawn once, outboard in the two top rows, each pmos above its
-# nmos.
+# inverter and the enable and output inverters are drawn once, outboard in
+# the two top rows, each pmos above its nmos. The detector reset, keeper and
+# first inverter are placed at the centre of the top rows, right over the
+# detectors, because every fF on DET delays the end of integration. Their
+# DET pins all land between the two DET columns, and the centres of P2 and
+# N3 are equally long, so that the hold latch stacks stay one over the other.
+#
+# XE1P and XE1N turn their gates to c4, so DET has tracks in c3.lower and c4
+# only. XE2 turns its drains away from c4, so no ENB track runs past DET
+# there. The spacer on the left keeps the clock inverter beside its clock
+# column, and the right logic is pulled in by 0.635 um to keep the output
+# column clear of the clock column's via4.
 
 set row_names { N1 N2 P1 P2 N3 }
 array set row_kind { N1 nmos N2 nmos P1 pmos P2 pmos N3 nmos }
@@ -191,17 +198,17 @@ set comparator_rows {
     }
     P2 {
         gates down
-        left { { CLKB XCKP VDDA } 1.0 0.73 2.58 }
+        left { { CLKB XCKP VDDA } 3.155 }
         half { 0.73 { VDDA XHQP Q } }
-        centre 1.8
-        right { { VDDA XE1P DETB } { VDDA XE2P ENB } { VDDA XE3P EN } { VDDA XOP OUT } }
+        centre { 3.69 { g+ VDDA XE1P DETB } 0.89 }
+        right { -1.235 { g+ VDDA XE2P ENB } { VDDA XE3P EN } { VDDA XOP OUT } }
     }
     N3 {
         gates up
-        left { { CLKB XCKN VSS } 1.0 { VSS XDR DET } { DET XKD VSS } }
+        left { { CLKB XCKN VSS } 3.155 }
         half { { Q XRST VSS } { VSS XHQN Q } }
-        centre 1.8
-        right { { VSS XE1N DETB } { VSS XE2N ENB } { VSS XE3N EN } { VSS XON OUT } }
+        centre { 0.67 { VSS XDR DET } { g- VSS XE1N DETB } { DET XKD VSS } }
+        right { -1.235 { g- VSS XE2N ENB } { VSS XE3N EN } { VSS XON OUT } }
     }
 }
 
@@ -256,9 +263,14 @@ set band_base       24.2
 # empty, so the inputs couple less to each other and to the tail bias.
 set band_nets { VBN - R00 R01 R02 R03 R04 R05 R06 R07 R08 R09 R10 R11 R12 R13 R14 - INN - - INP }
 
-# Global tracks over the top row. The keeper's VBN is taken from here, with
-# VSS between it and the clock.
-set top_nets { VBN VSS CLK }
+# Global tracks over the top row. The keeper's VBN is taken from here.
+set top_nets { VBN VSS }
+
+# The clock runs on a met5 strip above the top tracks, over bare field with
+# only the output columns under it. At 3 um wide the 800 um run is about
+# 8 Ohm, which the detectors' source current at each decision needs.
+set clock_width     3.0
+set clock_clearance 1.5
 
 # ----------------------------------------------------------------------------
 # Painting
@@ -778,12 +790,12 @@ proc check_stubs {block} {
 plan_block unit $comparator_rows $unit_width { c3 }
 plan_block bias $bias_rows $bias_width { c0 c1 c2 c3 c4 c5 }
 
-# X and DX capacitors sit left of the pmos row, Y and DY mirrored on the
-# right, each under its own column. A MIM cell's plate is centred 0.73 um
-# left of the cell (right, when mirrored).
+# The DX capacitor sits left of the pmos row and DY mirrored on the right,
+# each under its own column. A MIM cell's plate is centred 0.73 um left of
+# the cell (right, when mirrored).
 set small_caps {}
 set x 2.2
-foreach name {XCDX XCX} {
+foreach name {XCDX} {
     set half [expr {[lindex $capacitor($name) 1] / 2.0 + 0.93}]
     set x [expr {$x + $half}]
     lappend small_caps $name $x
@@ -812,8 +824,9 @@ foreach x $tap_caps { lappend tap_columns [take_slot unit [expr {$x - 0.73}] $ca
 
 # Columns of the comparator. Nets that the mirror keeps rise on a pair of
 # columns, so that both halves see them alike. Slots -4 to 4 stay free, so
-# that no column passes near a crossing at the centre line, and DET keeps
-# away from the clock.
+# that no column passes near a crossing at the centre line. DET's short pair
+# at slots 2 is the exception, because it rises only from c3.lower to c4 and
+# stays 0.66 um clear of the crossing's met4.
 proc take_fixed_slot {block k zone} {
     global plan
     if {![info exists plan($block,used,$zone)]} { set plan($block,used,$zone) {} }
@@ -830,8 +843,15 @@ proc column_pair {net k channels} {
     add_column unit [mirrored $net] [expr {$unit_width - $x}] $channels
 }
 
-lappend plan(unit,used,high) -4 -2 -1 0 1 2 4
-foreach {net k} { DET 3 N1 5 DX 7 QN 8 N 9 ENB 10 EN 11 Q 12 } { column_pair $net $k all }
+lappend plan(unit,used,high) -4 -3 -1 0 1 3 4
+foreach {net k} { DET 2 N1 6 DX 7 QN 8 N 9 ENB 10 EN 12 Q 13 } { column_pair $net $k all }
+
+# A VSS column between the enable columns, from the VSS track of c1 to that
+# of c4. Without it the two columns face each other over 40 um, and the
+# enable hand-over sees the coupling twice.
+foreach k { -11 11 } {
+    add_column unit VSS [take_fixed_slot unit $k high] { c1 c2 c4 } VSS.shield
+}
 foreach net { INP REFP VBN } {
     set x [take_slot unit [pin_mean unit $net c0] $cap_keep_out low 1]
     if {$x > $unit_width / 2.0} { set x [expr {$unit_width - $x}] }
@@ -845,9 +865,11 @@ foreach net { INP REFP VBN } {
 column_pair CLK 24 c3.lower
 lset plan(unit,columns) end-1 2 { c3.lower c3.upper c5 }
 
-# the logic's own nets rise on single columns in the top rows, clear of the
-# capacitors
-foreach {net channels tag} { CLKB all CLKB DETB all DETB OUT c4 OUT VBN c5 VBN.top } {
+# The logic's own nets rise on single columns in the top rows, clear of the
+# capacitors. DETB gets a fixed slot, because the nearest free one lies
+# beside P1's column.
+add_column unit DETB [take_fixed_slot unit 14 high]
+foreach {net channels tag} { CLKB all CLKB OUT c4 OUT VBN c5 VBN.top } {
     add_column unit $net [take_slot unit [pin_mean unit $net $channels] {} high] $channels $tag
 }
 
@@ -858,12 +880,12 @@ place_free_columns bias {} { R00 R07 R14 VBN IREF PD VCM VSS VDDA }
 # to the upper ones, with supply tracks between.
 set comparator_tracks {
     c0       { VBN VSS REFP|REFN INP|INN }
-    c1       { SA|SB DX~DY VSS LT QN|QP N|P ENB EN }
+    c1       { SA|SB DX~DY VSS ENB LT QN|QP N|P EN }
     c2       { ENB VSS DX|DY X|Y N1|P1 QN|QP VDDA P~N }
-    c3.lower { CLK/ N|P VDDA DET }
-    c3.upper { CLK DETB ENB QB~Q DET }
-    c4       { VDDA CLKB DET DETB ENB EN OUT Q|QB VSS }
-    c5       { QB~Q N1|P1 DET ENB CLKB|DETB VBN CLK }
+    c3.lower { CLK/ - N|P VDDA DET }
+    c3.upper { CLK DETB ENB QB~Q VDDA }
+    c4       { VDDA CLKB EN VSS Q|QB DET OUT DETB }
+    c5       { N1|P1 VSS ENB VBN CLKB|DETB QB~Q CLK }
 }
 
 # Tracks of these nets keep their own extent in the top rows; every other
@@ -963,9 +985,9 @@ foreach net $top_nets {
     set top_y($net) [expr {$y + 0.34 + $index * $track_pitch}]
     incr index
 }
-set y [expr {$y + $index * $track_pitch + 0.3}]
-set clock_y $top_y(CLK)
-set top_edge [expr {$y + 0.6}]
+set y [expr {$y + 0.34 + ($index - 1) * $track_pitch + $track_width / 2.0 + $clock_clearance}]
+set clock_y [expr {$y + $clock_width / 2.0}]
+set top_edge [expr {$y + $clock_width + 0.5}]
 set array_width [expr {$bias_width + $units * $unit_width}]
 
 proc track_y {block channel net x} {
@@ -977,7 +999,8 @@ proc track_y {block channel net x} {
 # Drawing a block
 # ----------------------------------------------------------------------------
 # ends gives, for each column tag, the far ends of its columns besides their
-# tracks: a global track, a via stack down to a tap strip, or an open end.
+# tracks: a global track, a via stack down to a tap strip, the met5 clock
+# strip, or an open end.
 proc draw_block {block x0 ends {unmirrored {}}} {
     global plan row_y channel_y track_pitch track_width column_width stub_width crossover_reach
 
@@ -1066,6 +1089,7 @@ proc draw_block {block x0 ends {unmirrored {}}} {
             switch $kind {
                 track { via via3 [expr {$x0 + $x}] $y }
                 stack { via_stack [expr {$x0 + $x}] $y }
+                strip { centred via4 [expr {$x0 + $x}] $y 1.18 1.18 }
             }
         }
         if {[llength $ys] < 2} { error "the column of $net in $block at $x reaches one point only" }
@@ -1166,10 +1190,10 @@ for {set k 1} {$k <= $units} {incr k} {
     dict lappend ends VSS track $cap_y
     foreach net { INP INN } { lappend ends $net [list track $band_y($net)] }
     lappend ends VBN [list track $band_y(VBN)] VBN.top [list track $top_y(VBN)]
-    lappend ends CLK [list track $clock_y]
+    lappend ends CLK [list strip $clock_y]
     lappend ends REFP [list track $band_y($refp)] REFN [list track $band_y($refn)]
     lappend ends OUT [list open [expr {$top_edge - 0.3}]]
-    foreach net { X Y DX DY } { lappend ends $net [list open $cap_y] }
+    foreach net { DX DY } { lappend ends $net [list open $cap_y] }
     draw_block unit $x0 $ends $unmirrored_tracks
 
     # output pin at the top edge
@@ -1181,12 +1205,12 @@ for {set k 1} {$k <= $units} {incr k} {
         }
     }
 
-    # integration capacitors on one met3 plate a side, tied to the VSS columns
+    # hand-over capacitors on one met3 plate a side, tied to the VSS columns
     foreach {name x} $small_caps {
         if {$x < $unit_width / 2.0} { set orientation 0 } else { set orientation h }
         place [cap_cell [lindex $capacitor($name) 1]] [expr {$x0 + $x}] $cap_y $orientation
     }
-    set inner [expr {[lindex $small_caps 3] + [lindex $capacitor(XCX) 1] / 2.0 + 0.93}]
+    set inner [expr {[lindex $small_caps 1] + [lindex $capacitor(XCDX) 1] / 2.0 + 0.93}]
     set plate [expr {[lindex $capacitor(XCDX) 1] / 2.0 + 0.2}]
     paint_rect m3 [expr {$x0 + 0.39}] [expr {$cap_y - $plate}] [expr {$x0 + $inner}] [expr {$cap_y + $plate}]
     paint_rect m3 [expr {$x0 + $unit_width - $inner}] [expr {$cap_y - $plate}] \
@@ -1238,6 +1262,7 @@ foreach net [array names band_y] {
 foreach net [array names top_y] {
     paint_rect m3 0 [expr {$top_y($net) - $track_width / 2.0}] $array_width [expr {$top_y($net) + $track_width / 2.0}]
 }
+paint_rect m5 0 [expr {$clock_y - $clock_width / 2.0}] $array_width [expr {$clock_y + $clock_width / 2.0}]
 
 # ----------------------------------------------------------------------------
 # Port labels
@@ -1245,7 +1270,7 @@ foreach net [array names top_y] {
 foreach net { INP INN } {
     pin_label $net m3 0.1 [expr {$band_y($net) - 0.1}] 0.5 [expr {$band_y($net) + 0.1}]
 }
-pin_label CLK m3 0.1 [expr {$clock_y - 0.1}] 0.5 [expr {$clock_y + 0.1}]
+pin_label CLK m5 0.1 [expr {$clock_y - 0.5}] 1.1 [expr {$clock_y + 0.5}]
 
 # ladder nodes that the testbenches probe
 foreach net { R00 R07 R14 } {

@@ -26,15 +26,16 @@ XB2  DY   INN  SB   VSS  sky130_fd_pr__nfet_01v8     w=12   l=1    ad=3.48 as=3.
 * Integration and steering
 * ----------------------------------------------------------------------------
 * The pair current integrates on X and Y while EN is high and is steered to
-* VDDA through XVX and XVY once the detector has fired. ENB rises one gate
+* VDDA through XVX and XVY once the detector has fired. X and Y carry no
+* capacitor of their own: the detector and latch gates and about 8 fF of
+* wiring hold them, and an 8 fF capacitor on each delayed the end of
+* integration by 0.6 ns at tt in the extracted array. ENB rises one gate
 * delay before EN falls, so DX and DY always have a path and the pair drains
 * hold their voltage across the hand-over.
 XIX  X    EN   DX   VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58        $ cascode while integrating
 XIY  Y    EN   DY   VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58        $ cascode while integrating
 XVX  VDDA ENB  DX   VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58        $ same drain voltage as XIX
 XVY  VDDA ENB  DY   VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58        $ same drain voltage as XIY
-XCX  X    VSS  sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                       $ 8 fF, smallest drawn unit
-XCY  Y    VSS  sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                       $ 8 fF, smallest drawn unit
 XCDX DX   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                       $ 18 fF, holds DX through the hand-over
 XCDY DY   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                       $ 18 fF, holds DY through the hand-over
 

@@ -13,9 +13,12 @@
 * Power-down and clock gate
 * ----------------------------------------------------------------------------
 * The clock is gated at the pin, on VDDD, so a clock left running in
-* power-down toggles nothing on VDDA.
+* power-down toggles nothing on VDDA. The comparator clock also supplies the
+* fifteen detectors during each decision, so its buffer is a clkbuf_16: with
+* a clkbuf_8 on the extracted array the clock sagged to 1.57 V at tt just as
+* the detectors fired, and the end of integration came later.
 XCKG   PD    CLK   VSS VSS VDDD VDDD CLKG  sky130_fd_sc_hd__and2b_1
-XCKB   CLKG  VSS   VSS VDDA VDDA CLKC      sky130_fd_sc_hd__clkbuf_8
+XCKB   CLKG  VSS   VSS VDDA VDDA CLKC      sky130_fd_sc_hd__clkbuf_16
 XPDB   PD    VSS   VSS VDDA VDDA PDA       sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------

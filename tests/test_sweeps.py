@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from sweeps import crossed_table, vga_offset_doc
@@ -196,3 +198,42 @@ def test_offset_doc_records_a_failed_run(tmp_path):
     text = (tmp_path / "doc.md").read_text()
     assert "The mismatch run failed" in text and "singular matrix" in text
     assert "Needed" not in text
+
+
+# ----------------------------------------------------------------------------
+# Run times
+# ----------------------------------------------------------------------------
+from sweeps.run_times import TimeError, bench_times, table  # noqa: E402
+
+
+def _timed_run(folder, start, end):
+    folder.mkdir(parents=True)
+    (folder / "run.log.cmd").write_text("ngspice\n")
+    (folder / "run.log").write_text("done\n")
+    os.utime(folder / "run.log.cmd", (start, start))
+    os.utime(folder / "run.log", (end, end))
+
+
+def test_run_times_per_bench(tmp_path):
+    _timed_run(tmp_path / "channel" / "tt", 1000, 1000 + 600)
+    _timed_run(tmp_path / "channel" / "ss_cold", 1000, 1000 + 1200)
+    _timed_run(tmp_path / "bias" / "tt", 5000, 5000 + 30)
+    found = bench_times(tmp_path)
+    assert found["channel"] == {"ss_cold": 20.0, "tt": 10.0}
+    assert found["bias"] == {"tt": 0.5}
+    text = table(found)
+    assert "| channel | 2 | 10.0 | 20.0 | 30 |" in text
+    assert "| all | 3 | | | 30 |" in text
+
+
+def test_run_times_reject_a_missing_log_or_reversed_times(tmp_path):
+    _timed_run(tmp_path / "one" / "tt", 2000, 1000)
+    with pytest.raises(TimeError):
+        bench_times(tmp_path)
+    broken = tmp_path / "two"
+    (broken / "tt").mkdir(parents=True)
+    (broken / "tt" / "run.log").write_text("")
+    with pytest.raises(TimeError):
+        bench_times(broken)
+    with pytest.raises(TimeError):
+        bench_times(tmp_path / "empty_missing")

@@ -237,3 +237,38 @@ low-threshold detectors fire at that fall at ff_hot, so the latch started on hal
 decided either way. The detectors now draw from CLK instead of VDDA, so they cannot conduct before
 the edge is complete, and the same run (first 180 ns of channel_ends at ff_hot) decided every
 comparator as the ideal quantizer.
+
+## 48. Steps across a decision at ff_hot
+With the detectors on CLK, channel_ends at ff_hot still gave code errors of 3 and 5 in single
+cycles, three comparators at once deciding high with X above Y. The simulator had taken 0.3 ns
+steps straight across the hand-over and the latch's regeneration, with trtol at 7. At 3 the steps
+stay near 40 ps through the decision, every code error of the run is within one code and all 16
+codes appear, for about 30% more CPU. The whole-channel decks use trtol 3, as the threshold bench
+already did.
+
+## 49. Drawn comparator not symmetric
+The first drawn unit coupled X to CLKB by 0.82 fF and Y not at all, X to CLK by 1.26 fF against
+0.94 fF for Y, and X to N by 2.24 fF against 1.48 fF for Y to P. At about 16 mV per fF of X-Y
+difference to the clock, every extracted threshold moved by about -7 mV at tt. Every row of the unit
+is now built from one half and its mirror image, and the worst pair difference over the 15 units is
+0.036 fF (extracted couplings).
+
+## 50. Mirrored rows broke spacing rules
+The kit's transistor cells with a gate contact at one end are centred on their outline and not on
+their diffusion, so the mirrored rows put strip vias 0.155 to 0.18 um off and into the gate pads,
+and a standard and a low-threshold device shared diffusion. The script now measures each cell's
+diffusion centre, and the two devices are separate stacks 0.3 um apart.
+
+## 51. Extracted array decided late and kicked the VGA
+On the first symmetric extraction the 1 mV decision took 6.5 ns at tt against 3.0 ns on the
+schematic, the kick at the VGA output grew from 7 to 36 mV, and at ss_cold the decision-time
+probes had not decided by the capture edge (thresholds bench). The wiring had added 13 fF between
+EN and ENB, 22 fF on DET and 11 fF on X and Y, and the clock spine carried 379 fF where 80 fF had
+been assumed, so the clock sagged to 1.57 V while the detectors, which draw from it, were firing.
+Each part was taken out of the extracted netlist in turn (tt, 5 cycles) to rank them. The EN and
+ENB tracks are now shielded from each other (1.0 fF), DET's devices sit at the unit's centre
+(7.5 fF), the 8 fF capacitors on X and Y are gone, the clock buffer is a clkbuf_16 and the clock
+runs on a met5 strip. At tt the 1 mV decision came back to 5.5 ns with the EN and clock changes.
+At ss_cold the clock still sags to 1.52 V while the detectors fire, X falls to about 0.75 V,
+level with DX, before DET trips, and the latch, whose input gates are then held near 0.6 V,
+had not decided by the capture edge (extracted, 5 cycles). This stays open.
