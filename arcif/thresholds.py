@@ -98,6 +98,10 @@ def from_record(table):
     return np.array(found)
 
 
+class OverdriveError(ValueError):
+    """A decision-time probe read too far from 1 mV of overdrive."""
+
+
 def overdrive_probes(table, thresholds, near=(0.5, 1.5)):
     """The decision-time probes (steps below 0) as (k, edge, decision). Each
     timed comparator needs one probe of each sign whose read lies between
@@ -112,7 +116,7 @@ def overdrive_probes(table, thresholds, near=(0.5, 1.5)):
         for row in own:
             drive = (row[4] - thresholds[k - 1]) * (1 if row[5] else -1)
             if not near[0] <= drive <= near[1]:
-                raise ValueError(f"comparator {k} was timed at {drive:.2f} mV of overdrive")
+                raise OverdriveError(f"comparator {k} was timed at {drive:.2f} mV of overdrive")
             found.append((k, row[2], int(row[5])))
     if len(found) != 2 * len(TIMED):
         raise ValueError("a comparator outside 1, 8 and 15 was timed")

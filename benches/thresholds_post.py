@@ -10,9 +10,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from arcif.records import read_columns  # noqa: E402
-from arcif.thresholds import (TIMED, check_reads, check_stops, decision_figures,  # noqa: E402
-                              figures, from_record, kick_mv, kick_windows, overdrive_probes,
-                              read_record)
+from arcif.thresholds import (TIMED, OverdriveError, check_reads, check_stops,  # noqa: E402
+                              decision_figures, figures, from_record, kick_mv, kick_windows,
+                              overdrive_probes, read_record)
 
 PERIOD = 16.129e-9
 EARLY = 100e-12
@@ -40,7 +40,13 @@ def main():
     windows = kick_windows(table, OUTER, SETTLED_MV)
     print(f"kick_mv = {kick_mv(wave['time'], wave['diff'], windows):.6g}")
 
-    probes = overdrive_probes(table, measured)
+    # A probe that read too far from 1 mV leaves the thresholds standing but
+    # gives no decision time, so a row that asks for one finds no value.
+    try:
+        probes = overdrive_probes(table, measured)
+    except OverdriveError as error:
+        print(f"decision time not measured: {error}", file=sys.stderr)
+        return
     outputs = {k: wave[f"out{k}"] for k in TIMED}
     found = decision_figures(wave["time"], wave["pin"], outputs, probes, PERIOD, vddd / 2, vdda / 2)
     for name, value in found.items():

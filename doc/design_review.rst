@@ -242,7 +242,7 @@ The table lists every finding in the order it was raised.
      - low
      - A keeper on DET (XKD) and reset devices on P, N, QP and QN.
      - comparator waveforms at the worst corner
-     - run once (section 6)
+     - run once (section 5)
    * - R33
      - The head resistance does not cancel in the span as commented.
      - low
@@ -349,7 +349,59 @@ names fewer. No layout is drawn, so no figure here is extracted.
      - thresholds ladder settling from power-down; wakeup
      - ladder within 0.1% after 281 to 511 ns; wake-up as above
 
-5. Lesser findings
+5. Runs behind R26 to R38
+=========================
+
+The runs below are the benches of ``signoff run signoff/arcif.toml`` in ``.ci/run`` on a clean clone
+of commit 7eb1fa5 (2026-12-21), with the comparator array, ladder and tap capacitors simulated from
+the extraction of the drawn flash and the other blocks from their schematics, unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Finding
+     - Run
+     - Result
+   * - R26
+     - thresholds, kick of OUTP - OUTN in the decision window of the outer thresholds
+     - 19.1 mV at tt, 18.7 at ss_hot, 13.8 at ff_hot, 55.5 at ss_cold, where the cascodes still
+       leave saturation before the detectors fire (doc/failures.md, 51); unmet at ss_cold
+   * - R26, R30
+     - channel_ends, slow sweep at code 12 past both outer thresholds
+     - all 16 codes at every corner, peaks 2.99 to 4.03 dB beyond the outer thresholds
+   * - R27
+     - channel, exact share against the nominal and the fitted gain
+     - 96.9% and 100% at tt and ff_hot, 50.8% and 85.9% at ss_cold, 67.2% and 98.4% at ss_hot
+   * - R28
+     - thresholds, 30 samples at tt and the four corners
+     - at tt 0.45 mV error and +0.016 dB span; 29 samples at most 17.5 mV, sample 14 without a
+       value; no value at ss_cold and ss_hot (signoff/pending)
+   * - R29
+     - thresholds, 1 mV decision against the capture edge
+     - 3.09 ns to spare at tt, 4.76 ns at ff_hot; not decided in time at ss_cold and ss_hot
+   * - R31
+     - thresholds, servo offset and pass-device headroom at tt
+     - +3.7 mV and 234 mV
+   * - R32
+     - one schematic comparator on the outer tap at +362 mV, four corners, outside CI
+     - DET within its keeper's hold; X peaks 141 to 205 mV and N 105 to 189 mV above VDDA in reset
+       (signoff/pending)
+   * - R33
+     - bias and thresholds spans
+     - -0.04 to +0.06 dB (bias); +0.016 dB at tt and -0.004 dB at ff_hot (thresholds)
+   * - R34, R36
+     - CI time and the run times of each bench
+     - 806 CPU-minutes for signoff/arcif.toml against about 240 (README, section 6)
+   * - R35
+     - thresholds, spread of the centre threshold over the mismatch samples
+     - 3.74 mV over 29 samples against 3.5 mV (signoff/pending)
+   * - R37
+     - the faults startup_gate (bias_startup) and wrong_tap (lvs of signoff/arcif_flash.toml)
+     - both caught in the same run
+
+6. Lesser findings
 ==================
 
 The lesser findings were taken into the design as follows.

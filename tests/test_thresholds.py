@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from arcif.lloyd_max import thresholds_mv
-from arcif.thresholds import (bisected, check_reads, check_stops, decision_figures, decision_time,
-                              figures, from_record, kick_mv, kick_windows, overdrive_probes,
-                              read_record)
+from arcif.thresholds import (OverdriveError, bisected, check_reads, check_stops, decision_figures,
+                              decision_time, figures, from_record, kick_mv, kick_windows,
+                              overdrive_probes, read_record)
 
 PERIOD = 16.129e-9
 START = 600e-9
@@ -224,7 +224,10 @@ def test_overdrive_far_from_1_mv_fails():
     table = _record(thresholds_mv())
     timed = np.nonzero((table[:, 0] == 8) & (table[:, 1] == -2))[0][0]
     table[timed, 4] += 3.0 if table[timed, 5] else -3.0
-    with pytest.raises(ValueError):
+    with pytest.raises(OverdriveError, match="comparator 8"):
+        overdrive_probes(table, thresholds_mv())
+    table[timed, 4] -= 3.7 if table[timed, 5] else -3.7
+    with pytest.raises(OverdriveError, match="0.49 mV"):
         overdrive_probes(table, thresholds_mv())
 
 
@@ -238,8 +241,9 @@ def test_overdrive_on_the_wrong_side_fails():
 
 def test_missing_overdrive_probe_fails():
     table = _record(thresholds_mv(), timed=(1, 15))
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError) as caught:
         overdrive_probes(table, thresholds_mv())
+    assert not isinstance(caught.value, OverdriveError)
 
 
 # ----------------------------------------------------------------------------

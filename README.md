@@ -23,72 +23,90 @@ gain code in VDDD registers, and delivers valid codes within 1 us of waking.
 
 ## 1. Results
 
-Every figure below is from a transistor-level schematic run (no layout is drawn or extracted yet),
-made by `.ci/run` on a clean clone of commit 8d93be6 on 2026-12-20, 8 cores, with an empty HOME; the
-run on commit bbb5696 (same circuits and benches) gave the same table. The main table is
-generated: it is `build/signoff/arcif/spec/table.md` as `signoff run signoff/arcif.toml` wrote it,
-copied unchanged. "Where" names the corner (or mismatch sample) of the worst value; Least and
-Greatest span the corners. Rows "not measured" belong to parts not built yet; they and the unmet
-compression row stand in signoff/pending. The words in brackets in the first column, such as
-"(extracted)", are the specification's; the Status column says what was simulated here.
+Every figure below comes from `.ci/run` on a clean clone of commit 7eb1fa5 on 2026-12-21, 8 cores,
+empty HOME. The comparator array, its ladder and tap capacitors are simulated from the capacitance
+extraction of the drawn flash; the VGA, the bias, the clock and switch buffers are schematics. The
+signoff tool marks a row "on the schematic" whenever any block in the run is a schematic, so its
+Status column reads so for every row. The main table is
+`build/signoff/arcif/spec/table.md` as `signoff run signoff/arcif.toml` wrote it, copied unchanged.
+"Where" names the corner (or mismatch sample) of the worst value; Least and Greatest span the
+corners. Every row that is missed or not measured stands in signoff/pending with its figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Active power, 62 MHz, mid gain (transistors) | at most 2.4 | 2.0042 | mW | tt | 2.0042 | 2.0042 | met on the schematic |
-| Power-down VDDA current, 27 C, clock stopped (transistors) | at most 1 | 0.01299 | uA | tt | 0.01299 | 0.01299 | met on the schematic |
-| Wake-up to codes within one code of steady state for 16 samples, bias start-up included (transistors) | at most 1000 | 229.91 | ns | tt | 165.39 | 229.91 | met on the schematic |
-| Worst threshold error against its design fraction of the measured outer span, mismatch run (extracted) | at most 20 | 13.475 | mV | tt sample 15 | 3.3844 | 13.475 | met on the schematic |
-| VGA bandwidth at 24 dB, loaded by the extracted array (transistors) | at least 40 | 61.37 | MHz | ss_hot | 61.37 | 79.47 | met on the schematic |
+| Active power, 62 MHz, mid gain (transistors) | at most 2.4 | 2.8044 | mW | tt | 2.8044 | 2.8044 | missed on the schematic |
+| Power-down VDDA current, 27 C, clock stopped (transistors) | at most 1 | 0.0091834 | uA | tt | 0.0091834 | 0.0091834 | met on the schematic |
+| Wake-up to codes within one code of steady state for 16 samples, bias start-up included (transistors) | at most 1000 | 471.84 | ns | ss_cold | 229.91 | 471.84 | met on the schematic |
+| Worst threshold error against its design fraction of the measured outer span, mismatch run (extracted) | at most 20 |  | mV |  |  |  | not measured |
+| VGA bandwidth at 24 dB, loaded by the extracted array (transistors) | at least 40 | 45.736 | MHz | ss_hot | 45.736 | 59.611 | met on the schematic |
 | Largest deviation of an adjacent gain step from 2 dB (transistors) | at most 0.5 | 0.090658 | dB | ss_hot | 0.059595 | 0.090658 | met on the schematic |
 | Comparator-input rms error from 150 mV, 2048 samples after a 20 dB input step (model) | at most 1.5 |  | dB |  |  |  | not measured |
-| Wake-up within 250 ns (transistors) | at most 250 | 229.91 | ns | tt | 165.39 | 229.91 | met on the schematic (stretch) |
+| Wake-up within 250 ns (transistors) | at most 250 | 471.84 | ns | ss_cold | 229.91 | 471.84 | missed on the schematic (stretch) |
 | SNR loss against infinite resolution, locked, Gaussian noise with a CW interferer 10 dB above it (model) | at most 0.2 |  | dB |  |  |  | not measured (stretch) |
 | Largest model-to-transistor code difference, after delay alignment | at most 1 |  | codes |  |  |  | not measured |
 | Share of samples where model and transistor codes are equal | at least 90 |  | % |  |  |  | not measured |
-| Whole channel at typical: share of codes equal to the ideal quantizer's | at least 90 | 96.094 | % | tt | 96.094 | 96.094 | met on the schematic |
+| Whole channel at typical: share of codes equal to the ideal quantizer's | at least 90 | 96.875 | % | tt | 96.875 | 96.875 | met on the schematic |
 | Whole channel: largest code error against the ideal quantizer | at most 1 | 1 | codes | tt | 1 | 1 | met on the schematic |
-| Bias reaches 98% of its current after power-down is released | at most 500 | 192.78 | ns | ss_cold | 95.355 | 192.78 | met on the schematic |
+| Bias reaches 98% of its current after power-down is released | at most 500 | 187.78 | ns | ss_cold | 89.355 | 187.78 | met on the schematic |
 | Bias current after a 20 us supply ramp, over its settled value | at least 0.98 | 1 | ratio | tt | 1 | 1 | met on the schematic |
-| Phase margin of the span reference loop | at least 45 | 60.181 | deg | ff_hot | 60.181 | 66.434 | met on the schematic |
+| Phase margin of the span reference loop | at least 45 | 60.171 | deg | ff_hot | 60.171 | 66.425 | met on the schematic |
 | AGC self-checking bench around the model: failed checks | at most 0 |  | errors |  |  |  | not measured |
 | AGC outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | Worst setup slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations left by the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| Large tone at code 0: largest code error against the ideal quantizer | at most 1 | 1 | codes | tt | 1 | 1 | met on the schematic |
+| Large tone at code 0: largest code error against the ideal quantizer | at most 1 | 1 | codes | ss_cold | 0 | 1 | met on the schematic |
 | Large tone at code 12: largest code error against the ideal quantizer | at most 1 | 1 | codes | tt | 1 | 1 | met on the schematic |
+| Slow sweep past both outer thresholds at code 12: distinct codes seen | at least 16 | 16 | codes | tt | 16 | 16 | met on the schematic |
+| Peaks of that sweep at the comparators beyond the outer thresholds | at least 2 | 2.9941 | dB | ss_cold | 2.9941 | 4.0308 | met on the schematic |
+| Time from a 1 mV decision to the AGC's capture edge, slower sign | at least 1.5 |  | ns |  |  |  | not measured |
+| Spread of the centre threshold over the mismatch samples | at most 3.5 |  | mV |  |  |  | not measured |
 | Span of the reference current into a ladder replica, against 360.1 mV (schematic) | at least -0.3, at most 0.3 | 0.056174 | dB | ss_hot | -0.040221 | 0.056174 | met on the schematic |
 | Start-up circuit current, settled and running | at most 0.01 | 2.3923e-05 | uA | ff_hot | 3.24e-06 | 2.3923e-05 | met on the schematic |
 | Start-up circuit current in power-down | at most 0.01 | 1.5948e-08 | uA | ff_hot | 4.5535e-16 | 1.5948e-08 | met on the schematic |
 | Bias current after a 10 ms supply ramp, over its settled value | at least 0.98 | 1 | ratio | tt | 1 | 1 | met on the schematic |
-| Gain compression at 180 mV per comparator gate, worst code | at most 1 | 5.8643 | % | ss_cold | 2.0305 | 5.8643 | missed on the schematic |
-| VGA gain at code 0 | at least -0.5, at most 0.5 | 0.24128 | dB | ff_hot | -0.11466 | 0.24128 | met on the schematic |
+| Gain compression at 180 mV per comparator gate, worst code | at most 1 | 5.8648 | % | ss_cold | 2.0306 | 5.8648 | missed on the schematic |
+| VGA gain at code 0 | at least -0.5, at most 0.5 | 0.24128 | dB | ff_hot | -0.11467 | 0.24128 | met on the schematic |
 | VGA gain at code 12 | at least 23.5, at most 24.5 | 23.552 | dB | ss_hot | 23.552 | 24.421 | met on the schematic |
 | Gain step error with VDDA at 1.98 V and VDDD at 1.62 V | at most 0.5 | 0.18955 | dB | ss_cold vdd=1.98 vddd=1.62 | 0.088463 | 0.18955 | met on the schematic |
 | Raising the offset DAC code raises OUTP - OUTN, as the AGC assumes | at least 1, at most 1 | 1 | sign | tt | 1 | 1 | met on the schematic |
 | Offset DAC step at the stage-1 output | at most 1.5 | 1.3668 | mV | ff_hot | 0.91978 | 1.3668 | met on the schematic |
 | Offset DAC range each way at the stage-1 output | at least 45 | 58.406 | mV | ss_cold | 58.406 | 86.792 | met on the schematic |
-| Absolute outer span of the VGA-driven array against 720.2 mV | at least -0.3, at most 0.3 | 0.08315 | dB | ss_cold | -0.019523 | 0.08315 | met on the schematic |
-| Power-down VDDA current with the clock left running | at most 1 | 0.018218 | uA | tt | 0.018218 | 0.018218 | met on the schematic |
+| Absolute outer span of the VGA-driven array against 720.2 mV | at least -0.3, at most 0.3 |  | dB |  |  |  | not measured |
+| Power-down VDDA current with the clock left running | at most 1 | 0.0090227 | uA | tt | 0.0090227 | 0.0090227 | met on the schematic |
 | Gain code after wake-up against before power-down, clock running and stopped | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 
-Per corner, from the same run (schematic; channel: 6.098 MHz, 400 mV peak at code 6, 128 cycles;
-ends: 64 cycles at codes 0 and 12; wake-up: worst of clock running and stopped):
+The benches gave the figures below at each corner in the same run (extracted array; channel:
+6.098 MHz, 400 mV peak at code 6, 128 cycles, exact share against the nominal gain and, in
+brackets, against the gain fitted at that corner; ends: 64 cycles at codes 0 and 12; wake-up:
+worst of clock running and stopped; kick: largest move of OUTP - OUTN in the decision window of
+the outer thresholds).
 
-| Corner | channel exact | channel power | code 0 exact | code 12 exact | wake-up | VGA bandwidth | compression |
+| Corner | channel exact | channel power | code 0 exact | code 12 exact | wake-up | VGA bandwidth | kick |
 |---|---|---|---|---|---|---|---|
-| tt | 96.1% | 2.00 mW | 98.4% | 98.4% | 230 ns | 71.1 MHz | 3.13% |
-| ss_cold | 63.3% | 1.38 mW | 85.9% | 62.5% | 230 ns | 65.6 MHz | 5.86% |
-| ss_hot | 73.4% | 1.63 mW | 90.6% | 73.4% | 230 ns | 61.4 MHz | 2.79% |
-| ff_hot | 96.9% | 2.90 mW | 95.3% | 95.3% | 165 ns | 79.5 MHz | 2.03% |
+| tt | 96.9% (100%) | 2.80 mW | 100% | 95.3% | 230 ns | 53.2 MHz | 19.1 mV |
+| ss_cold | 50.8% (85.9%) | 2.08 mW | 70.3% | 59.4% | 472 ns | 48.9 MHz | 55.5 mV |
+| ss_hot | 67.2% (98.4%) | 2.29 mW | 90.6% | 70.3% | 311 ns | 45.7 MHz | 18.7 mV |
+| ff_hot | 96.9% (100%) | 3.74 mW | 95.3% | 92.2% | 262 ns | 59.6 MHz | 13.8 mV |
 
-Every code error at every corner is within one code, as the rows ask, but the exact share falls to
-63% at ss_cold and 73% at ss_hot. The cause is the VGA's compression at the outer thresholds
-(doc/attempts/vga_compression/), which the present load-drop budget cannot bring to 1%.
+The extracted array misses its timing at the slow corners. At ss_cold and ss_hot the outer
+comparators did not decide both ways by the AGC's capture edge in the threshold bench, so no
+threshold, span or decision time is measured there, and the kick at ss_cold is 55 mV. Every code
+error of the channel is still within one code at every corner, and the sweep shows all 16 codes.
+At tt the thresholds lie within 0.45 mV of their design fractions, the span is 0.016 dB off, and a
+1 mV decision leaves 3.09 ns to the capture edge (4.76 ns at ff_hot). The active power at tt rose
+from 1.93 mW on the schematic to 2.80 mW with the extraction, over the 2.4 mW row.
 
-The 30-sample threshold run (tt, fixed seeds) gave a worst threshold error of 13.5 mV (sample 15),
-an offset sigma of 3.5 mV averaged over the samples (a straight-line residual of each sample's 15
-thresholds), and absolute span errors of -0.57 to +0.33 dB under mismatch.
+signoff/arcif_flash.toml passed DRC (KLayout and Magic), LVS and extraction of the drawn flash,
+and its planted wrong-tap fault failed LVS as it must. Its threshold row is not measured, because
+its bench drives the array through the VGA and the bias, which are not drawn (signoff/pending).
+
+The 30-sample threshold run (tt, fixed seeds) gave a worst threshold error of 17.5 mV over 29
+samples and a spread of the centre threshold of 3.74 mV against the 3.5 mV project row. Sample 14
+gives no value, because comparator 15 decided differently at two levels 0.2 mV apart near its
+threshold, so its bisection is not monotonic. In that run eight samples also lost their figures
+on decision-time probes that had read 0.3 to 3.4 mV from the threshold; the post script now keeps
+their thresholds and reports no decision time for such a run.
 
 ## 2. Getting started
 
@@ -105,8 +123,13 @@ installs the packages, lints the RTL and runs the tests of the measurement packa
     make channel
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds the AGC from source, runs `make test`, prints
-signoff/pending and runs `signoff run` on each configuration in signoff/.
+`make layout` draws the flash into build/layout/arcif_flash.gds (about 11 s of Magic), which every
+sign-off configuration reads, since the decks simulate the array's extraction. `make crossed` and
+`make vga-offset` run the sweeps outside CI and write their documents in doc/.
+
+CI runs `.ci/run`, which installs what it uses, builds the AGC from source, draws the flash, runs
+`make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/, with
+the wall time and CPU of each.
 
 ## 3. Layout of the project
 
@@ -115,12 +138,14 @@ The table below lists where each part lives.
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: bias, VGA, comparator, flash, AGC wrapper, macro top |
+| layout/ | the Magic script that draws the flash, and the script of its picture |
 | rtl/ | AGC in SystemVerilog, and the one-vector wrapper that d_cosim loads |
 | benches/ | ngspice decks, one a bench, and the Python post-processing they call |
 | arcif/ | measurements: Lloyd–Max thresholds, quantizer, delay fit, code comparison, bisection, wake-up time |
-| tests/ | pytest tests of the measurements |
+| tests/ | pytest tests of the measurements, and the planted faults (tests/faults/) |
+| sweeps/ | runs outside CI: crossed corners, VGA offset spread, run times of a signoff run |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review record, design failures, and the attempts on rows out of reach (doc/attempts/) |
+| doc/ | design review record, design failures, crossed corners, VGA offset spread, layout picture, and the attempts on rows out of reach (doc/attempts/) |
 
 ## 4. Interfaces
 
@@ -139,14 +164,53 @@ The macro ports are listed below. Digital pins are VDDD CMOS levels.
 | GAIN[3:0] | out | gain code in use, 2 dB a step |
 | VALID | out | low in power-down, for 32 cycles after it and after reset |
 
-## 5. Notes on the simulations
+## 5. Drawn flash
+
+The comparator array, its ladder and its tap capacitors are drawn by layout/arcif_flash.tcl from
+the kit's device generators, as one row of 15 abutting units in 800 x 113.4 um. Each comparator is
+built from one half and its mirror image about the unit's centre line, so that X and Y, P and N
+and the other paired nodes couple alike to every net (the extracted pairs differ by 0.03 fF at
+most, 0.07 fF for P1 and N1). The input pairs are interdigitated with dummies at the row ends.
+Taps, INP, INN and VBN run on fixed tracks, and the comparator clock on a 3 um met5 strip. The
+detector, its reset and keeper and the first enable inverter sit at the unit's centre, which keeps
+DET at 7.5 fF of wiring, and a ground track separates EN from ENB. Each unit also holds its ladder
+segment and two 22.22 um MIM tap capacitors.
+
+signoff/arcif_flash.toml runs DRC, LVS and capacitance extraction on the block and the thresholds
+bench on its extraction at the four corners. signoff/arcif.toml simulates the same extraction in
+every deck, so only the wire loads outside the array (VGA to array, clock buffer to array, and the
+decision and control lines) remain estimates in spice/arcif_core.spice.
+
+![Drawn flash](doc/arcif_flash_layout.png)
+
+## 6. Notes on the simulations
 
 The AGC runs inside ngspice through d_cosim (Verilator, built by `make agc`). The logic draws no
 supply current in that simulation, so `channel.power_mw` holds the transistor circuits alone: the
 analog blocks, the switch-gate buffers, the clock gate and buffer.
 
-CI time: `.ci/run` on a clean clone took 1712 s (28.5 min) on 8 cores on commit bbb5696, and 1912,
-1913 and 1931 s in the three runs before it on 2026-12-20, so the 30-minute aim is not held with
-margin. Its simulations take about 245 core-minutes, over half of them in the 30-sample threshold
-run (run times read from the run folders). CI on 2 cores was not measured: at the same rate it
-would need about two hours, at the 120-minute limit, so both times stand in signoff/pending.
+The whole-channel decks set trtol to 3 (xtrtol, because XSPICE lowers it to 1 otherwise). At the
+analog default of 7 the simulator stepped 0.3 ns across a decision at ff_hot and three comparators
+decided wrongly in one cycle (doc/failures.md, 48).
+
+CI time: `.ci/run` on a clean clone of 7eb1fa5 took 7022 s on 8 cores. The sign-off of
+signoff/arcif.toml took 6261 s of wall time and 47700 s of simulation CPU (bash's time around
+`signoff run`), and that of signoff/arcif_flash.toml 684 s of wall time and 2506 s of CPU. The 30-minute aim is missed by a wide
+margin, and CI on 2 cores was not measured; both stand in signoff/pending. The table below gives
+the time of each run of signoff/arcif.toml in that CI run, from its run folders
+(`python3 sweeps/run_times.py build/signoff/arcif/spec`). Each run is one ngspice thread, and 8
+ran at once on 8 cores, so the times stand for CPU minutes.
+
+| Bench | Runs | Shortest (min) | Longest (min) | In all (min) |
+|---|---|---|---|---|
+| bias | 4 | 0.4 | 0.6 | 2 |
+| channel | 4 | 19.3 | 21.1 | 80 |
+| channel_ends | 4 | 22.9 | 24.9 | 96 |
+| powerdown | 1 | 6.4 | 6.4 | 6 |
+| thresholds | 34 | 10.4 | 14.9 | 448 |
+| vga_ac | 8 | 4.4 | 6.5 | 43 |
+| wakeup | 4 | 31.8 | 33.8 | 131 |
+| all | 59 | | | 806 |
+
+Against the budgets of the architecture (a threshold sample 2 minutes, a channel run 3, a wake-up
+run 5), every whole-channel run on the extracted array is five to eight times over.

@@ -272,3 +272,16 @@ runs on a met5 strip. At tt the 1 mV decision came back to 5.5 ns with the EN an
 At ss_cold the clock still sags to 1.52 V while the detectors fire, X falls to about 0.75 V,
 level with DX, before DET trips, and the latch, whose input gates are then held near 0.6 V,
 had not decided by the capture edge (extracted, 5 cycles). This stays open.
+
+## 52. Active power over its row on the extracted array
+The channel at tt drew 1.93 mW on the schematic and 2.80 mW once every deck simulated the drawn
+array (channel, CI run on 7eb1fa5), over the 2.4 mW row. Switching the extracted clock spine and
+enable lines at 62 MHz explains about 0.3 mW of the rise. The rest has not been separated, and the
+row stays open.
+
+## 53. A threshold search that flipped near its threshold
+In mismatch sample 14 at tt, comparator 15 decided 1 at 366.45 and 366.97 mV and 0 at 367.17 mV,
+so the bisection was not monotonic and the sample gave no thresholds. In eight other samples a
+decision-time probe read 0.3 to 3.4 mV from its threshold instead of 1 mV, and the post script
+discarded the whole sample. It now keeps the thresholds of such a run and reports no decision
+time. The flip in sample 14 is not mended.
