@@ -49,7 +49,7 @@ test: setup lint
 # ----------------------------------------------------------------------------
 # Simulation and sign-off
 # ----------------------------------------------------------------------------
-channel: setup agc
+channel: setup agc layout
 	signoff sim signoff/arcif.toml channel --corner tt
 
 signoff: agc layout
