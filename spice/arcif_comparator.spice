@@ -43,9 +43,12 @@ XCDY DY   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3                               
 * Integration end
 * ----------------------------------------------------------------------------
 * DET is cleared in reset and pulled up once X or Y has fallen by about a
-* low-threshold PMOS threshold. The 0.35 um detectors fire after 0.43 V of
-* fall at tt, 0.63 V at ss_cold and 0.25 V at ff_hot, while the cascodes
-* need 0.8 V at ss_cold before they leave saturation. The detectors draw
+* low-threshold PMOS threshold. On the schematic the 0.35 um detectors fire
+* after 0.43 V of fall at tt, 0.63 V at ss_cold and 0.25 V at ff_hot, while
+* the cascodes need 0.8 V at ss_cold before they leave saturation. On the
+* extracted array at ss_cold the clock they draw from sags to 1.52 V and X
+* falls to about 0.75 V, level with DX, before DET trips (thresholds bench,
+* 5 cycles), so the cascodes do leave saturation there. The detectors draw
 * from CLK, not VDDA: DET is released halfway up the clock edge while X is
 * still held by its reset device, and at ff_hot in the array the detectors
 * fired in that gap and the latch decided on a half-reset X and Y. XKD is a

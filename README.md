@@ -95,7 +95,8 @@ threshold, span or decision time is measured there, and the kick at ss_cold is 5
 error of the channel is still within one code at every corner, and the sweep shows all 16 codes.
 At tt the thresholds lie within 0.45 mV of their design fractions, the span is 0.016 dB off, and a
 1 mV decision leaves 3.09 ns to the capture edge (4.76 ns at ff_hot). The active power at tt rose
-from 1.93 mW on the schematic to 2.80 mW with the extraction, over the 2.4 mW row.
+from 1.93 mW on the schematic (`signoff sim` channel at tt, 2026-12-20, before the array was
+drawn) to 2.80 mW with the extraction, over the 2.4 mW row.
 
 signoff/arcif_flash.toml passed DRC (KLayout and Magic), LVS and extraction of the drawn flash,
 and its planted wrong-tap fault failed LVS as it must. Its threshold row is not measured, because
@@ -169,7 +170,7 @@ The macro ports are listed below. Digital pins are VDDD CMOS levels.
 The comparator array, its ladder and its tap capacitors are drawn by layout/arcif_flash.tcl from
 the kit's device generators, as one row of 15 abutting units in 800 x 113.4 um. Each comparator is
 built from one half and its mirror image about the unit's centre line, so that X and Y, P and N
-and the other paired nodes couple alike to every net (the extracted pairs differ by 0.03 fF at
+and the other paired nodes couple alike to every net (in `signoff extract` of the drawn flash of 7eb1fa5, the extracted pairs differ by 0.03 fF at
 most, 0.07 fF for P1 and N1). The input pairs are interdigitated with dummies at the row ends.
 Taps, INP, INN and VBN run on fixed tracks, and the comparator clock on a 3 um met5 strip. The
 detector, its reset and keeper and the first enable inverter sit at the unit's centre, which keeps
@@ -191,7 +192,8 @@ analog blocks, the switch-gate buffers, the clock gate and buffer.
 
 The whole-channel decks set trtol to 3 (xtrtol, because XSPICE lowers it to 1 otherwise). At the
 analog default of 7 the simulator stepped 0.3 ns across a decision at ff_hot and three comparators
-decided wrongly in one cycle (doc/failures.md, 48).
+decided wrongly in one cycle (schematic channel_ends at ff_hot, `signoff sim`, 2026-12-20;
+doc/failures.md, 48).
 
 CI time: `.ci/run` on a clean clone of 7eb1fa5 took 7022 s on 8 cores. The sign-off of
 signoff/arcif.toml took 6261 s of wall time and 47700 s of simulation CPU (bash's time around
