@@ -55,7 +55,10 @@ CLV   valid 0 10f
 
 .csparam tsettle={tsettle} tstop={tstop} supply_a={vdd} supply_d={vddd}
 
-.option klu
+* A charge tolerance of 3e-14 C (default 1e-14) takes fewer time points in
+* each decision. At tt on the extracted array this bench gave the same codes
+* (96.9% exact, 100% with the gain fitted) and 2.81 mW against 2.80 mW.
+.option klu chgtol=3e-14
 
 .control
 set num_threads=1

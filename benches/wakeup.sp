@@ -72,7 +72,9 @@ CLV   valid 0 10f
 
 .csparam tstop={tstop}
 
-.option klu
+* The charge tolerance of channel.sp and channel_ends.sp (3e-14 C), whose
+* codes it left unchanged at tt and ff_hot.
+.option klu chgtol=3e-14
 
 .control
 set num_threads=1

@@ -252,7 +252,8 @@ The table lists every finding in the order it was raised.
    * - R34, R36
      - CI time grows past its aim; the CPU sum did not close.
      - high
-     - Tighter benches and a CPU table; CI prints its wall time and CPU.
+     - Tighter benches and a CPU table; CI prints its wall time and CPU; a charge tolerance of
+       3e-14 C in the whole-channel and threshold decks; the two configurations run at once.
      - .ci/run output; README CPU table
      - printed; aim missed (signoff/pending)
    * - R35

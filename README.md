@@ -177,9 +177,13 @@ detector, its reset and keeper and the first enable inverter sit at the unit's c
 DET at 7.5 fF of wiring, and a ground track separates EN from ENB. Each unit also holds its ladder
 segment and two 22.22 um MIM tap capacitors.
 
-signoff/arcif_flash.toml runs DRC, LVS and capacitance extraction on the block and the thresholds
-bench on its extraction at the four corners. signoff/arcif.toml simulates the same extraction in
-every deck, so only the wire loads outside the array (VGA to array, clock buffer to array, and the
+signoff/arcif_flash.toml runs DRC, LVS and capacitance extraction on the block, and a threshold
+bench of the array alone (benches/flash_thresholds.sp) on its extraction at the four corners. That
+deck holds no other block: the VGA's outputs are a level 0.45 V below VDDA behind the VGA's own
+load resistors and drain capacitance, the reference current is its nominal 10 uA, and the clock
+comes from the clock buffer's output stage drawn from the kit's devices. It shares its search with
+the VGA-driven thresholds bench (benches/thresholds_search.inc). signoff/arcif.toml simulates the
+same extraction in every deck, so only the wire loads outside the array (VGA to array, clock buffer to array, and the
 decision and control lines) remain estimates in spice/arcif_core.spice.
 
 ![Drawn flash](doc/arcif_flash_layout.png)
@@ -194,6 +198,12 @@ The whole-channel decks set trtol to 3 (xtrtol, because XSPICE lowers it to 1 ot
 analog default of 7 the simulator stepped 0.3 ns across a decision at ff_hot and three comparators
 decided wrongly in one cycle (schematic channel_ends at ff_hot, `signoff sim`, 2026-12-20;
 doc/failures.md, 48).
+
+The whole-channel and threshold decks set the charge tolerance to 3e-14 C (default 1e-14), which
+took 78 time points a clock cycle instead of 110 and 31% less CPU in a threshold run at tt. Against
+the default on the extracted array (`signoff sim` and plain ngspice runs, 2026-12-21), that run
+moved thresholds by up to 0.84 mV and the kick from 19.1 to 18.1 mV, and channel at tt and
+channel_ends at ff_hot gave the same exact shares, code errors and codes (doc/failures.md, 54).
 
 CI time: `.ci/run` on a clean clone of 7eb1fa5 took 7022 s on 8 cores. The sign-off of
 signoff/arcif.toml took 6261 s of wall time and 47700 s of simulation CPU (bash's time around

@@ -285,3 +285,22 @@ so the bisection was not monotonic and the sample gave no thresholds. In eight o
 decision-time probe read 0.3 to 3.4 mV from its threshold instead of 1 mV, and the post script
 discarded the whole sample. It now keeps the thresholds of such a run and reports no decision
 time. The flip in sample 14 is not mended.
+
+## 54. CI over the time it is given
+The clean-clone CI run of 2b1f988 did not finish within 7200 s: signoff/arcif.toml alone took
+6484 s of wall time and 49800 s of simulation CPU, and signoff/arcif_flash.toml was still running.
+On the extracted array a clock cycle of the whole channel took 110 accepted time points, about 4
+Newton iterations each, and the load of about 1,100 device models took three quarters of the CPU
+(10-cycle trial at tt). The charge tolerance of the whole-channel and threshold decks is now 3e-14 C
+(default 1e-14), which takes 78 time points a cycle. Against the default, a threshold run at tt
+moved thresholds by up to 0.84 mV and the kick by 1 mV, for 31% less CPU. Device bypass and 1e-13 C
+were tried and left out (thresholds moved by 2.3 mV, the kick read 14.6 mV against 19.1 mV).
+
+## 55. Extracted kit cells in a bench of the array alone
+The first array-alone threshold deck drove the clock through sky130_fd_sc_hd__and2b_1 and
+clkbuf_16, which signoff supplies extracted in signoff/arcif_flash.toml. Its first time step did
+not converge (31 Newton iterations a point, then a time step too small), while the same deck with
+those cells as resistors converged at once (2 ns trials at tt). The deck now drives CLK from the
+buffer's output stage drawn from the kit's devices, sixteen 1 um PMOS and 0.42 um NMOS fingers,
+so that the clock still sags under the array as in the macro. The cause in the extracted cells
+was not found.
