@@ -354,7 +354,7 @@ names fewer. No layout is drawn, so no figure here is extracted.
 =========================
 
 The runs below are the benches of ``signoff run signoff/arcif.toml`` in ``.ci/run`` on a clean clone
-of commit 7eb1fa5 (2026-12-21), with the comparator array, ladder and tap capacitors simulated from
+of commit bdb2250 (2026-12-21), with the comparator array, ladder and tap capacitors simulated from
 the extraction of the drawn flash and the other blocks from their schematics, unless a row says
 otherwise.
 
@@ -367,21 +367,22 @@ otherwise.
      - Result
    * - R26
      - thresholds, kick of OUTP - OUTN in the decision window of the outer thresholds
-     - 19.1 mV at tt, 18.7 at ss_hot, 13.8 at ff_hot, 55.5 at ss_cold, where the cascodes still
+     - 18.1 mV at tt, 18.0 at ss_hot, 13.1 at ff_hot, 54.4 at ss_cold, where the cascodes still
        leave saturation before the detectors fire (doc/failures.md, 51); unmet at ss_cold
    * - R26, R30
      - channel_ends, slow sweep at code 12 past both outer thresholds
-     - all 16 codes at every corner, peaks 2.99 to 4.03 dB beyond the outer thresholds
+     - all 16 codes at every corner, peaks 3.00 to 4.03 dB beyond the outer thresholds
    * - R27
      - channel, exact share against the nominal and the fitted gain
-     - 96.9% and 100% at tt and ff_hot, 50.8% and 85.9% at ss_cold, 67.2% and 98.4% at ss_hot
+     - 96.9% and 100% at tt and ff_hot, 51.6% and 85.2% at ss_cold, 68.0% and 98.4% at ss_hot
    * - R28
      - thresholds, 30 samples at tt and the four corners
-     - at tt 0.45 mV error and +0.016 dB span; 29 samples at most 17.5 mV, sample 14 without a
-       value; no value at ss_cold and ss_hot (signoff/pending)
+     - at tt 0.50 mV error and +0.017 dB span; 26 samples at most 18.0 mV, samples 5, 8, 12
+       and 14 without a value; no value at ss_cold and ss_hot (signoff/pending); on the array
+       alone (signoff/arcif_flash.toml) 0.62 mV at tt and 0.44 mV at ff_hot
    * - R29
      - thresholds, 1 mV decision against the capture edge
-     - 3.09 ns to spare at tt, 4.76 ns at ff_hot; not decided in time at ss_cold and ss_hot
+     - 3.17 ns to spare at tt, 4.71 ns at ff_hot; not decided in time at ss_cold and ss_hot
    * - R31
      - thresholds, servo offset and pass-device headroom at tt
      - +3.7 mV and 234 mV
@@ -391,13 +392,14 @@ otherwise.
        (signoff/pending)
    * - R33
      - bias and thresholds spans
-     - -0.04 to +0.06 dB (bias); +0.016 dB at tt and -0.004 dB at ff_hot (thresholds)
+     - -0.04 to +0.06 dB (bias); +0.017 dB at tt and -0.012 dB at ff_hot (thresholds)
    * - R34, R36
      - CI time and the run times of each bench
-     - 806 CPU-minutes for signoff/arcif.toml against about 240 (README, section 6)
+     - 686 CPU-minutes for signoff/arcif.toml against about 240, CI 5449 s on 8 cores (README,
+       section 6)
    * - R35
      - thresholds, spread of the centre threshold over the mismatch samples
-     - 3.74 mV over 29 samples against 3.5 mV (signoff/pending)
+     - 3.74 mV over 26 samples against 3.5 mV (signoff/pending)
    * - R37
      - the faults startup_gate (bias_startup) and wrong_tap (lvs of signoff/arcif_flash.toml)
      - both caught in the same run

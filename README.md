@@ -23,7 +23,7 @@ gain code in VDDD registers, and delivers valid codes within 1 us of waking.
 
 ## 1. Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 7eb1fa5 on 2026-12-21, 8 cores,
+Every figure below comes from `.ci/run` on a clean clone of commit bdb2250 on 2026-12-21, 8 cores,
 empty HOME. The comparator array, its ladder and tap capacitors are simulated from the capacitance
 extraction of the drawn flash; the VGA, the bias, the clock and switch buffers are schematics. The
 signoff tool marks a row "on the schematic" whenever any block in the run is a schematic, so its
@@ -34,7 +34,7 @@ corners. Every row that is missed or not measured stands in signoff/pending with
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Active power, 62 MHz, mid gain (transistors) | at most 2.4 | 2.8044 | mW | tt | 2.8044 | 2.8044 | missed on the schematic |
+| Active power, 62 MHz, mid gain (transistors) | at most 2.4 | 2.8142 | mW | tt | 2.8142 | 2.8142 | missed on the schematic |
 | Power-down VDDA current, 27 C, clock stopped (transistors) | at most 1 | 0.0091834 | uA | tt | 0.0091834 | 0.0091834 | met on the schematic |
 | Wake-up to codes within one code of steady state for 16 samples, bias start-up included (transistors) | at most 1000 | 471.84 | ns | ss_cold | 229.91 | 471.84 | met on the schematic |
 | Worst threshold error against its design fraction of the measured outer span, mismatch run (extracted) | at most 20 |  | mV |  |  |  | not measured |
@@ -58,7 +58,7 @@ corners. Every row that is missed or not measured stands in signoff/pending with
 | Large tone at code 0: largest code error against the ideal quantizer | at most 1 | 1 | codes | ss_cold | 0 | 1 | met on the schematic |
 | Large tone at code 12: largest code error against the ideal quantizer | at most 1 | 1 | codes | tt | 1 | 1 | met on the schematic |
 | Slow sweep past both outer thresholds at code 12: distinct codes seen | at least 16 | 16 | codes | tt | 16 | 16 | met on the schematic |
-| Peaks of that sweep at the comparators beyond the outer thresholds | at least 2 | 2.9941 | dB | ss_cold | 2.9941 | 4.0308 | met on the schematic |
+| Peaks of that sweep at the comparators beyond the outer thresholds | at least 2 | 3.0026 | dB | ss_cold | 3.0026 | 4.0313 | met on the schematic |
 | Time from a 1 mV decision to the AGC's capture edge, slower sign | at least 1.5 |  | ns |  |  |  | not measured |
 | Spread of the centre threshold over the mismatch samples | at most 3.5 |  | mV |  |  |  | not measured |
 | Span of the reference current into a ladder replica, against 360.1 mV (schematic) | at least -0.3, at most 0.3 | 0.056174 | dB | ss_hot | -0.040221 | 0.056174 | met on the schematic |
@@ -84,30 +84,38 @@ the outer thresholds).
 
 | Corner | channel exact | channel power | code 0 exact | code 12 exact | wake-up | VGA bandwidth | kick |
 |---|---|---|---|---|---|---|---|
-| tt | 96.9% (100%) | 2.80 mW | 100% | 95.3% | 230 ns | 53.2 MHz | 19.1 mV |
-| ss_cold | 50.8% (85.9%) | 2.08 mW | 70.3% | 59.4% | 472 ns | 48.9 MHz | 55.5 mV |
-| ss_hot | 67.2% (98.4%) | 2.29 mW | 90.6% | 70.3% | 311 ns | 45.7 MHz | 18.7 mV |
-| ff_hot | 96.9% (100%) | 3.74 mW | 95.3% | 92.2% | 262 ns | 59.6 MHz | 13.8 mV |
+| tt | 96.9% (100%) | 2.81 mW | 100% | 95.3% | 230 ns | 53.2 MHz | 18.1 mV |
+| ss_cold | 51.6% (85.2%) | 2.08 mW | 71.9% | 59.4% | 472 ns | 48.9 MHz | 54.4 mV |
+| ss_hot | 68.0% (98.4%) | 2.29 mW | 90.6% | 70.3% | 311 ns | 45.7 MHz | 18.0 mV |
+| ff_hot | 96.9% (100%) | 3.75 mW | 95.3% | 92.2% | 262 ns | 59.6 MHz | 13.1 mV |
 
 The extracted array misses its timing at the slow corners. At ss_cold and ss_hot the outer
 comparators did not decide both ways by the AGC's capture edge in the threshold bench, so no
-threshold, span or decision time is measured there, and the kick at ss_cold is 55 mV. Every code
+threshold, span or decision time is measured there, and the kick at ss_cold is 54 mV. Every code
 error of the channel is still within one code at every corner, and the sweep shows all 16 codes.
-At tt the thresholds lie within 0.45 mV of their design fractions, the span is 0.016 dB off, and a
-1 mV decision leaves 3.09 ns to the capture edge (4.76 ns at ff_hot). The active power at tt rose
+At tt the thresholds lie within 0.50 mV of their design fractions, the span is 0.017 dB off, and a
+1 mV decision leaves 3.17 ns to the capture edge (4.71 ns at ff_hot). The active power at tt rose
 from 1.93 mW on the schematic (`signoff sim` channel at tt, 2026-12-20, before the array was
-drawn) to 2.80 mW with the extraction, over the 2.4 mW row.
+drawn) to 2.81 mW with the extraction, over the 2.4 mW row.
 
 signoff/arcif_flash.toml passed DRC (KLayout and Magic), LVS and extraction of the drawn flash,
-and its planted wrong-tap fault failed LVS as it must. Its threshold row is not measured, because
-its bench drives the array through the VGA and the bias, which are not drawn (signoff/pending).
+and its planted wrong-tap fault failed LVS as it must. On its bench of the array alone the
+extracted thresholds lie within 0.62 mV of their fractions at tt and 0.44 mV at ff_hot. At ss_cold
+and ss_hot that bench too finds an outer comparator undecided at the capture edge, which voids the
+run, so flash_threshold_error has no value there (signoff/pending).
 
-The 30-sample threshold run (tt, fixed seeds) gave a worst threshold error of 17.5 mV over 29
-samples and a spread of the centre threshold of 3.74 mV against the 3.5 mV project row. Sample 14
-gives no value, because comparator 15 decided differently at two levels 0.2 mV apart near its
-threshold, so its bisection is not monotonic. In that run eight samples also lost their figures
-on decision-time probes that had read 0.3 to 3.4 mV from the threshold; the post script now keeps
-their thresholds and reports no decision time for such a run.
+The 30-sample threshold run (tt, fixed seeds) gave a worst threshold error of 18.0 mV over 26
+samples and a spread of the centre threshold of 3.74 mV against the 3.5 mV project row (figures
+computed from the samples' post logs). Samples 8, 12 and 14 give no value, because a comparator
+decided differently at levels within a millivolt of each other near its threshold, so the
+bisection is not monotonic. Sample 5 gives none because comparator 1 did not decide both ways on its
+1 mV probes. At the default charge tolerance only sample 14 was lost (doc/failures.md, 53 and 54).
+
+The crossings of the specification's ranges were run outside CI on the extracted array (`make
+crossed`, 2026-12-21, doc/crossed_corners.md). Every crossing missed a row. At ss_m40_1v62_rclow
+the channel's code error reached 2, and the threshold bench gave no value, because the outer
+comparators again decided late. At the process and resistor crossings the spans missed by up to
+0.77 dB, and at ff_m40_1v98 the VGA's gains ran high. All of it stands in signoff/pending.
 
 ## 2. Getting started
 
@@ -205,24 +213,30 @@ the default on the extracted array (`signoff sim` and plain ngspice runs, 2026-1
 moved thresholds by up to 0.84 mV and the kick from 19.1 to 18.1 mV, and channel at tt and
 channel_ends at ff_hot gave the same exact shares, code errors and codes (doc/failures.md, 54).
 
-CI time: `.ci/run` on a clean clone of 7eb1fa5 took 7022 s on 8 cores. The sign-off of
-signoff/arcif.toml took 6261 s of wall time and 47700 s of simulation CPU (bash's time around
-`signoff run`), and that of signoff/arcif_flash.toml 684 s of wall time and 2506 s of CPU. The 30-minute aim is missed by a wide
-margin, and CI on 2 cores was not measured; both stand in signoff/pending. The table below gives
-the time of each run of signoff/arcif.toml in that CI run, from its run folders
-(`python3 sweeps/run_times.py build/signoff/arcif/spec`). Each run is one ngspice thread, and 8
-ran at once on 8 cores, so the times stand for CPU minutes.
+CI time: `.ci/run` on a clean clone of bdb2250 took 5449 s on 8 cores. The two configurations ran
+at once: the sign-off of signoff/arcif.toml took 5368 s of wall time and 41144 s of simulation CPU
+(bash's time around `signoff run`), and that of signoff/arcif_flash.toml 807 s of wall time and
+1969 s of CPU in the same minutes. The 30-minute aim is missed, and CI on 2 cores was not measured;
+both stand in signoff/pending. The tables below give the wall time of each run in that CI run, from
+its run folders (`python3 sweeps/run_times.py build/signoff/NAME/spec`). Each run is one ngspice
+thread. For the first 13 minutes both configurations shared the 8 cores, so up to 12 runs were
+live at once. The runs of those minutes (the wake-up runs, channel at tt and power-down, and the
+first threshold samples) therefore read longer than their CPU; after that, 8 ran at once.
 
-| Bench | Runs | Shortest (min) | Longest (min) | In all (min) |
+| Bench (signoff/arcif.toml) | Runs | Shortest (min) | Longest (min) | In all (min) |
 |---|---|---|---|---|
-| bias | 4 | 0.4 | 0.6 | 2 |
-| channel | 4 | 19.3 | 21.1 | 80 |
-| channel_ends | 4 | 22.9 | 24.9 | 96 |
-| powerdown | 1 | 6.4 | 6.4 | 6 |
-| thresholds | 34 | 10.4 | 14.9 | 448 |
-| vga_ac | 8 | 4.4 | 6.5 | 43 |
-| wakeup | 4 | 31.8 | 33.8 | 131 |
-| all | 59 | | | 806 |
+| bias | 4 | 0.3 | 0.5 | 1 |
+| channel | 4 | 12.0 | 22.5 | 61 |
+| channel_ends | 4 | 15.7 | 16.6 | 64 |
+| powerdown | 1 | 12.3 | 12.3 | 12 |
+| thresholds | 34 | 8.3 | 16.6 | 389 |
+| vga_ac | 8 | 3.9 | 6.2 | 41 |
+| wakeup | 4 | 31.7 | 33.1 | 129 |
+| all | 59 | | | 698 |
+
+| Bench (signoff/arcif_flash.toml) | Runs | Shortest (min) | Longest (min) | In all (min) |
+|---|---|---|---|---|
+| thresholds | 4 | 11.4 | 12.0 | 47 |
 
 Against the budgets of the architecture (a threshold sample 2 minutes, a channel run 3, a wake-up
-run 5), every whole-channel run on the extracted array is five to eight times over.
+run 5), every whole-channel run on the extracted array is four to eight times over.

@@ -295,6 +295,11 @@ Newton iterations each, and the load of about 1,100 device models took three qua
 (default 1e-14), which takes 78 time points a cycle. Against the default, a threshold run at tt
 moved thresholds by up to 0.84 mV and the kick by 1 mV, for 31% less CPU. Device bypass and 1e-13 C
 were tried and left out (thresholds moved by 2.3 mV, the kick read 14.6 mV against 19.1 mV).
+The cost showed in the 30-sample threshold run of the CI run of bdb2250: three samples (8, 12, 14)
+decided differently at levels within a millivolt of each other near a threshold, so their searches
+were not monotonic, against one sample (14) at the default tolerance. The spread of the centre
+threshold over the samples that gave one stayed at 3.74 mV. This is not mended: the tolerance can
+return to its default once a clock cycle of the array costs less.
 
 ## 55. Extracted kit cells in a bench of the array alone
 The first array-alone threshold deck drove the clock through sky130_fd_sc_hd__and2b_1 and
