@@ -271,7 +271,14 @@ ENB tracks are now shielded from each other (1.0 fF), DET's devices sit at the u
 runs on a met5 strip. At tt the 1 mV decision came back to 5.5 ns with the EN and clock changes.
 At ss_cold the clock still sags to 1.52 V while the detectors fire, X falls to about 0.75 V,
 level with DX, before DET trips, and the latch, whose input gates are then held near 0.6 V,
-had not decided by the capture edge (extracted, 5 cycles). This stays open.
+had not decided by the capture edge (extracted, 5 cycles). This stays open. In a trial outside
+the project, the detectors' sources were moved from CLK to VDDA by an edit of the extracted
+netlist (thresholds deck at its first level, 6 cycles). At ss_cold, comparator 1 tripped at
+2.06 ns with X at 0.84 V and decided at 5.49 ns, against 2.45 ns, 0.76 V and 7.53 ns unchanged.
+The clock sagged to 1.59 V instead of 1.51 V. At ff_hot, comparator 1 decided the same way as
+before, at 1.90 ns against 2.39 ns. Neither the schematic nor the layout is changed yet, and failure
+47 (detectors at VDDA firing during a slow clock edge at ff_hot) has to be run again on
+channel_ends before that change is made.
 
 ## 52. Active power over its row on the extracted array
 The channel at tt drew 1.93 mW on the schematic and 2.80 mW once every deck simulated the drawn
