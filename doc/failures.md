@@ -276,9 +276,12 @@ the project, the detectors' sources were moved from CLK to VDDA by an edit of th
 netlist (thresholds deck at its first level, 6 cycles). At ss_cold, comparator 1 tripped at
 2.06 ns with X at 0.84 V and decided at 5.49 ns, against 2.45 ns, 0.76 V and 7.53 ns unchanged.
 The clock sagged to 1.59 V instead of 1.51 V. At ff_hot, comparator 1 decided the same way as
-before, at 1.90 ns against 2.39 ns. Neither the schematic nor the layout is changed yet, and failure
-47 (detectors at VDDA firing during a slow clock edge at ff_hot) has to be run again on
-channel_ends before that change is made.
+before, at 1.90 ns against 2.39 ns. With the same edit, channel_ends was run at ff_hot, the case
+of failure 47 (detectors at VDDA firing during a slow clock edge), and at ss_cold (plain ngspice on
+the signoff run folders, charge tolerance 3e-14). Every code error stayed within one code and the
+sweep showed all 16 codes. The exact shares at codes 0 and 12 were 96.9% and 89.1% at ff_hot
+(95.3% and 92.2% unchanged) and 76.6% and 60.9% at ss_cold (71.9% and 59.4%). Neither the
+schematic nor the layout is changed yet.
 
 ## 52. Active power over its row on the extracted array
 The channel at tt drew 1.93 mW on the schematic and 2.80 mW once every deck simulated the drawn
