@@ -52,9 +52,11 @@ XCKN   CLKC   CKI    0      0      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=1
 * VGA's second stage in parallel (about 16 kOhm), with 40 fF for the drain
 * of its 48/0.35 um pair device and 20 fF of wiring. The control section
 * sets each probe on VSP and VSN; the first sits near the lowest threshold.
-VCM    VCM    0      {vdd-0.45}
-VSP    SRCP   VCM    dc -0.18
-VSN    VCM    SRCN   dc -0.18
+VCM    VCMS   0      {vdd-0.45}
+VSP    SRCP   VCMS   dc -0.18
+VSN    VCMS   SRCN   dc -0.18
+* The VGA's VCM comes from its 5 uA low-threshold replica diode, about 8 kOhm.
+RVCM   VCMS   VCM    8k
 XLPA   SRCP   OUTP   0      sky130_fd_pr__res_high_po w=1.41 l=23.10
 XLPB   SRCP   OUTP   0      sky130_fd_pr__res_high_po w=1.41 l=23.10
 XLNA   SRCN   OUTN   0      sky130_fd_pr__res_high_po w=1.41 l=23.10

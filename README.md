@@ -125,8 +125,8 @@ project's sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF O
 means that everything failing stands in signoff/pending.
 
 Two commands set up and run it on a fresh machine. The first installs the Python packages, builds
-the AGC for d_cosim and runs the whole channel at typical on the drawn array (about 20 minutes
-of one core, from the CI run of section 1, after drawing the flash); the second
+the AGC for d_cosim and runs the whole channel at typical on the drawn array (about 22 minutes
+of wall time in the CI run of section 1, after drawing the flash); the second
 installs the packages, lints the RTL and runs the tests of the measurement package:
 
     make channel
