@@ -47,7 +47,7 @@ The table lists every finding in the order it was raised.
      - Acquisition on the 0.7995 sigma count with sized steps, sequential tracking, band-limited
        noise in the model.
      - agc_rms, agc_bench
-     - pending (model and logic bench)
+     - pending (model and logic bench); the RTL still tracks on fixed 2048-sample windows
    * - R4
      - The AGC counted through power-down and walked the gain and DAC; blanking ended before the
        bias settled.

@@ -4,8 +4,9 @@ ARCIF is the IF back end of a GNSS timing receiver, built as a SKY130 hard macro
 differential low-IF B1 signal (6.098 MHz, 4 MHz wide, 10 to 150 mV rms) and turns it into a 4-bit
 nonuniform code at 62 MHz. A two-stage constant-gm VGA drives fifteen four-input StrongARM
 comparators whose references come from a res_high_po ladder with Lloyd–Max taps, and a SystemVerilog
-AGC holds the comparator input at 150 mV rms. The macro powers down between timing fixes, keeps its
-gain code in VDDD registers, and delivers valid codes within 1 us of waking.
+AGC steers the comparator input toward 150 mV rms (its auto loop misses the specification's rms row
+on band-limited input, signoff/pending). The macro powers down between timing fixes, keeps its gain
+code in VDDD registers, and delivers valid codes within 1 us of waking.
 
 ```
             VDDA                                                      VDDD

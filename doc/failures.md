@@ -319,3 +319,20 @@ those cells as resistors converged at once (2 ns trials at tt). The deck now dri
 buffer's output stage drawn from the kit's devices, sixteen 1 um PMOS and 0.42 um NMOS fingers,
 so that the clock still sags under the array as in the macro. The cause in the extracted cells
 was not found.
+
+## 56. AGC auto loop off its level on band-limited input
+The auto loop of rtl/arcif_agc.sv misses the agc_rms row on band-limited input. A run of the RTL,
+unchanged, in Icarus inside a real-number channel at tt (the gain of every code and the DAC steps
+from transistor runs of the VGA, the thresholds at their design fractions of the ladder span), on
+band-limited Gaussian noise 4 MHz wide at 6.098 MHz with 20 dB steps up and down, missed the 1.5 dB
+row in some cases, and at levels that lie on a code it held the gain in use a whole 2 dB step off
+for whole 2048-sample blocks. That bench is not in the project and no bench of the project runs the
+auto loop on band-limited input, so the row has no figure here. Cause: tracking steps one code
+whenever the outer-hit count (codes 0, 1, 14 and 15) of a fixed 2048-sample window leaves 103 to
+166, and the hits of a 4 MHz wide input at 62 MHz are correlated, so that count scatters far more
+than for independent samples. The re-entry rules (more than 30 outer hits over two 64-sample
+windows, or 768 samples without one) fire on noise at a steady level, and the 128-sample
+acquisition window holds few independent samples, so acquisition can end codes off and hand over to
+tracking, which returns one code per window. Review R3 asks for tracking on counts since the last
+step with a sequential rule. Not mended: the rules are to be set on band-limited records in the
+model (signoff/pending, arcif:spec:agc_rms).
