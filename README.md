@@ -24,7 +24,7 @@ code in VDDD registers, and delivers valid codes within 1 us of waking.
 
 ## 1. Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit bdb2250 on 2026-12-21, 8 cores,
+Every figure below comes from `.ci/run` on a clean clone of commit 50d0e1f on 2026-12-21, 8 cores,
 empty HOME. The comparator array, its ladder and tap capacitors are simulated from the capacitance
 extraction of the drawn flash; the VGA, the bias, the clock and switch buffers are schematics. The
 signoff tool marks a row "on the schematic" whenever any block in the run is a schematic, so its
@@ -101,7 +101,7 @@ drawn) to 2.81 mW with the extraction, over the 2.4 mW row.
 
 signoff/arcif_flash.toml passed DRC (KLayout and Magic), LVS and extraction of the drawn flash,
 and its planted wrong-tap fault failed LVS as it must. On its bench of the array alone the
-extracted thresholds lie within 0.62 mV of their fractions at tt and 0.44 mV at ff_hot. At ss_cold
+extracted thresholds lie within 0.61 mV of their fractions at tt and 0.44 mV at ff_hot. At ss_cold
 and ss_hot that bench too finds an outer comparator undecided at the capture edge, which voids the
 run, so flash_threshold_error has no value there (signoff/pending).
 
@@ -126,7 +126,7 @@ project's sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF O
 means that everything failing stands in signoff/pending.
 
 Two commands set up and run it on a fresh machine. The first installs the Python packages, builds
-the AGC for d_cosim and runs the whole channel at typical on the drawn array (about 22 minutes
+the AGC for d_cosim and runs the whole channel at typical on the drawn array (about 12 minutes
 of wall time in the CI run of section 1, after drawing the flash); the second
 installs the packages, lints the RTL and runs the tests of the measurement package:
 
@@ -214,30 +214,33 @@ the default on the extracted array (`signoff sim` and plain ngspice runs, 2026-1
 moved thresholds by up to 0.84 mV and the kick from 19.1 to 18.1 mV, and channel at tt and
 channel_ends at ff_hot gave the same exact shares, code errors and codes (doc/failures.md, 54).
 
-CI time: `.ci/run` on a clean clone of bdb2250 took 5449 s on 8 cores. The two configurations ran
-at once: the sign-off of signoff/arcif.toml took 5368 s of wall time and 41144 s of simulation CPU
-(bash's time around `signoff run`), and that of signoff/arcif_flash.toml 807 s of wall time and
-1969 s of CPU in the same minutes. The 30-minute aim is missed, and CI on 2 cores was not measured;
-both stand in signoff/pending. The tables below give the wall time of each run in that CI run, from
-its run folders (`python3 sweeps/run_times.py build/signoff/NAME/spec`). Each run is one ngspice
-thread. For the first 13 minutes both configurations shared the 8 cores, so up to 12 runs were
-live at once. The runs of those minutes (the wake-up runs, channel at tt and power-down, and the
-first threshold samples) therefore read longer than their CPU; after that, 8 ran at once.
+CI time: `.ci/run` on a clean clone of 50d0e1f took 3576 s on 8 cores. The two configurations ran
+at once: the sign-off of signoff/arcif.toml took 3525 s of wall time and 27360 s of simulation CPU
+(bash's time around `signoff run`), and that of signoff/arcif_flash.toml 470 s of wall time and
+1126 s of CPU in the same minutes. The same decks took 41144 s of CPU in the clean-clone run of
+bdb2250, and what made that run slower was not found. The 30-minute aim is missed, and CI on 2
+cores was not measured; both stand in signoff/pending. The tables below give the wall time of each
+run in the CI run of 50d0e1f, from its run folders (`python3 sweeps/run_times.py
+build/signoff/NAME/spec`). Each run is one ngspice thread. For the first 7 minutes both
+configurations shared the 8 cores, so up to 12 runs were live at once. The runs of those minutes
+(the wake-up runs, channel at tt and power-down, and the first threshold samples) therefore read
+longer than their CPU; after that, 8 ran at once.
 
 | Bench (signoff/arcif.toml) | Runs | Shortest (min) | Longest (min) | In all (min) |
 |---|---|---|---|---|
-| bias | 4 | 0.3 | 0.5 | 1 |
-| channel | 4 | 12.0 | 22.5 | 61 |
-| channel_ends | 4 | 15.7 | 16.6 | 64 |
-| powerdown | 1 | 12.3 | 12.3 | 12 |
-| thresholds | 34 | 8.3 | 16.6 | 389 |
-| vga_ac | 8 | 3.9 | 6.2 | 41 |
-| wakeup | 4 | 31.7 | 33.1 | 129 |
-| all | 59 | | | 698 |
+| bias | 4 | 0.2 | 0.3 | 1 |
+| channel | 4 | 10.3 | 12.3 | 45 |
+| channel_ends | 4 | 12.1 | 12.8 | 50 |
+| powerdown | 1 | 6.2 | 6.2 | 6 |
+| thresholds | 34 | 5.2 | 9.0 | 251 |
+| vga_ac | 8 | 2.6 | 3.8 | 25 |
+| wakeup | 4 | 18.8 | 20.6 | 78 |
+| all | 59 | | | 457 |
 
 | Bench (signoff/arcif_flash.toml) | Runs | Shortest (min) | Longest (min) | In all (min) |
 |---|---|---|---|---|
-| thresholds | 4 | 11.4 | 12.0 | 47 |
+| thresholds | 4 | 6.5 | 7.2 | 27 |
 
 Against the budgets of the architecture (a threshold sample 2 minutes, a channel run 3, a wake-up
-run 5), every whole-channel run on the extracted array is four to eight times over.
+run 5), every whole-channel run on the extracted array is 3.4 to 4.3 times over, and a threshold
+sample 2.6 to 4.5 times.
