@@ -24,7 +24,7 @@ code in VDDD registers, and delivers valid codes within 1 us of waking.
 
 ## 1. Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 50d0e1f on 2026-12-21, 8 cores,
+Every figure below comes from `.ci/run` on a clean clone of commit 6c9478c on 2026-12-21, 8 cores,
 empty HOME. The comparator array, its ladder and tap capacitors are simulated from the capacitance
 extraction of the drawn flash; the VGA, the bias, the clock and switch buffers are schematics. The
 signoff tool marks a row "on the schematic" whenever any block in the run is a schematic, so its
@@ -126,9 +126,9 @@ project's sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF O
 means that everything failing stands in signoff/pending.
 
 Two commands set up and run it on a fresh machine. The first installs the Python packages, builds
-the AGC for d_cosim and runs the whole channel at typical on the drawn array (about 12 minutes
-of wall time in the CI run of section 1, after drawing the flash); the second
-installs the packages, lints the RTL and runs the tests of the measurement package:
+the AGC for d_cosim and runs the whole channel at typical on the drawn array (26 minutes of
+wall time in the CI run of section 1, after drawing the flash, while up to 12 runs shared 8
+cores); the second installs the packages, lints the RTL and runs the tests of the measurement package:
 
     make channel
     make test
@@ -214,33 +214,34 @@ the default on the extracted array (`signoff sim` and plain ngspice runs, 2026-1
 moved thresholds by up to 0.84 mV and the kick from 19.1 to 18.1 mV, and channel at tt and
 channel_ends at ff_hot gave the same exact shares, code errors and codes (doc/failures.md, 54).
 
-CI time: `.ci/run` on a clean clone of 50d0e1f took 3576 s on 8 cores. The two configurations ran
-at once: the sign-off of signoff/arcif.toml took 3525 s of wall time and 27360 s of simulation CPU
-(bash's time around `signoff run`), and that of signoff/arcif_flash.toml 470 s of wall time and
-1126 s of CPU in the same minutes. The same decks took 41144 s of CPU in the clean-clone run of
-bdb2250, and what made that run slower was not found. The 30-minute aim is missed, and CI on 2
-cores was not measured; both stand in signoff/pending. The tables below give the wall time of each
-run in the CI run of 50d0e1f, from its run folders (`python3 sweeps/run_times.py
-build/signoff/NAME/spec`). Each run is one ngspice thread. For the first 7 minutes both
-configurations shared the 8 cores, so up to 12 runs were live at once. The runs of those minutes
-(the wake-up runs, channel at tt and power-down, and the first threshold samples) therefore read
-longer than their CPU; after that, 8 ran at once.
+CI time: `.ci/run` on a clean clone of 6c9478c took 6159 s on 8 cores, on a machine whose
+processors read "Intel Xeon Processor @ 2.00GHz". The two configurations ran at once: the sign-off
+of signoff/arcif.toml took 6060 s of wall time and 47275 s of simulation CPU (bash's time around
+`signoff run`), and that of signoff/arcif_flash.toml 955 s of wall time and 2367 s of CPU in the
+same minutes. The same decks took 27360 s of CPU in the clean-clone run of 50d0e1f and 41144 s in
+that of bdb2250, on machines whose processors were not recorded. The run is at 86% of the 7200 s
+that CI is given; the 30-minute aim is missed, and CI on 2 cores was not measured; both stand in
+signoff/pending. The tables below give the wall time of each run in the CI run of 6c9478c, from
+its run folders (`python3 sweeps/run_times.py build/signoff/NAME/spec`). Each run is one ngspice
+thread. For the first 16 minutes both configurations shared the 8 cores, so up to 12 runs were
+live at once. The runs of those minutes (the wake-up runs, channel at tt and power-down, and the
+first threshold samples) therefore read longer than their CPU; after that, 8 ran at once.
 
 | Bench (signoff/arcif.toml) | Runs | Shortest (min) | Longest (min) | In all (min) |
 |---|---|---|---|---|
-| bias | 4 | 0.2 | 0.3 | 1 |
-| channel | 4 | 10.3 | 12.3 | 45 |
-| channel_ends | 4 | 12.1 | 12.8 | 50 |
-| powerdown | 1 | 6.2 | 6.2 | 6 |
-| thresholds | 34 | 5.2 | 9.0 | 251 |
-| vga_ac | 8 | 2.6 | 3.8 | 25 |
-| wakeup | 4 | 18.8 | 20.6 | 78 |
-| all | 59 | | | 457 |
+| bias | 4 | 0.5 | 0.7 | 2 |
+| channel | 4 | 14.5 | 26.0 | 71 |
+| channel_ends | 4 | 17.3 | 19.0 | 72 |
+| powerdown | 1 | 14.4 | 14.4 | 14 |
+| thresholds | 34 | 7.9 | 19.4 | 429 |
+| vga_ac | 8 | 3.6 | 7.2 | 44 |
+| wakeup | 4 | 37.8 | 39.3 | 154 |
+| all | 59 | | | 787 |
 
 | Bench (signoff/arcif_flash.toml) | Runs | Shortest (min) | Longest (min) | In all (min) |
 |---|---|---|---|---|
-| thresholds | 4 | 6.5 | 7.2 | 27 |
+| thresholds | 4 | 12.4 | 14.5 | 54 |
 
 Against the budgets of the architecture (a threshold sample 2 minutes, a channel run 3, a wake-up
-run 5), every whole-channel run on the extracted array is 3.4 to 4.3 times over, and a threshold
-sample 2.6 to 4.5 times.
+run 5), every whole-channel run on the extracted array in that run is 4.8 to 8.7 times over, and a
+threshold sample 4.0 to 9.7 times.
