@@ -24,7 +24,7 @@ code in VDDD registers, and delivers valid codes within 1 us of waking.
 
 ## 1. Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 6c9478c on 2026-12-21, 8 cores,
+Every figure below comes from `.ci/run` on a clean clone of commit 82a2bae on 2026-12-21, 8 cores,
 empty HOME. The comparator array, its ladder and tap capacitors are simulated from the capacitance
 extraction of the drawn flash; the VGA, the bias, the clock and switch buffers are schematics. The
 signoff tool marks a row "on the schematic" whenever any block in the run is a schematic, so its
@@ -126,9 +126,10 @@ project's sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF O
 means that everything failing stands in signoff/pending.
 
 Two commands set up and run it on a fresh machine. The first installs the Python packages, builds
-the AGC for d_cosim and runs the whole channel at typical on the drawn array (26 minutes of
+the AGC for d_cosim and runs the whole channel at typical on the drawn array (17 minutes of
 wall time in the CI run of section 1, after drawing the flash, while up to 12 runs shared 8
-cores); the second installs the packages, lints the RTL and runs the tests of the measurement package:
+cores); the second installs the packages, lints the RTL and runs the tests of the measurement
+package:
 
     make channel
     make test
@@ -214,34 +215,35 @@ the default on the extracted array (`signoff sim` and plain ngspice runs, 2026-1
 moved thresholds by up to 0.84 mV and the kick from 19.1 to 18.1 mV, and channel at tt and
 channel_ends at ff_hot gave the same exact shares, code errors and codes (doc/failures.md, 54).
 
-CI time: `.ci/run` on a clean clone of 6c9478c took 6159 s on 8 cores, on a machine whose
+CI time: `.ci/run` on a clean clone of 82a2bae took 4607 s on 8 cores, on a machine whose
 processors read "Intel Xeon Processor @ 2.00GHz". The two configurations ran at once: the sign-off
-of signoff/arcif.toml took 6060 s of wall time and 47275 s of simulation CPU (bash's time around
-`signoff run`), and that of signoff/arcif_flash.toml 955 s of wall time and 2367 s of CPU in the
-same minutes. The same decks took 27360 s of CPU in the clean-clone run of 50d0e1f and 41144 s in
-that of bdb2250, on machines whose processors were not recorded. The run is at 86% of the 7200 s
-that CI is given; the 30-minute aim is missed, and CI on 2 cores was not measured; both stand in
-signoff/pending. The tables below give the wall time of each run in the CI run of 6c9478c, from
-its run folders (`python3 sweeps/run_times.py build/signoff/NAME/spec`). Each run is one ngspice
-thread. For the first 16 minutes both configurations shared the 8 cores, so up to 12 runs were
+of signoff/arcif.toml took 4535 s of wall time and 35172 s of simulation CPU (bash's time around
+`signoff run`), and that of signoff/arcif_flash.toml 692 s of wall time and 1689 s of CPU in the
+same minutes. On the same machine, hours before, the same decks took 47275 s and 2367 s of CPU and
+CI 6159 s (the clean-clone run of 6c9478c, 86% of the 7200 s that CI is given); earlier runs took
+27360 s (50d0e1f) and 41144 s (bdb2250) for signoff/arcif.toml. The cause of that spread was not
+found. The 30-minute aim is missed, and CI on 2 cores was not measured; both stand in
+signoff/pending. The tables below give the wall time of each run in the CI run of 82a2bae, from its
+run folders (`python3 sweeps/run_times.py build/signoff/NAME/spec`). Each run is one ngspice
+thread. For the first 12 minutes both configurations shared the 8 cores, so up to 12 runs were
 live at once. The runs of those minutes (the wake-up runs, channel at tt and power-down, and the
 first threshold samples) therefore read longer than their CPU; after that, 8 ran at once.
 
 | Bench (signoff/arcif.toml) | Runs | Shortest (min) | Longest (min) | In all (min) |
 |---|---|---|---|---|
-| bias | 4 | 0.5 | 0.7 | 2 |
-| channel | 4 | 14.5 | 26.0 | 71 |
-| channel_ends | 4 | 17.3 | 19.0 | 72 |
-| powerdown | 1 | 14.4 | 14.4 | 14 |
-| thresholds | 34 | 7.9 | 19.4 | 429 |
-| vga_ac | 8 | 3.6 | 7.2 | 44 |
-| wakeup | 4 | 37.8 | 39.3 | 154 |
-| all | 59 | | | 787 |
+| bias | 4 | 0.3 | 0.4 | 1 |
+| channel | 4 | 11.4 | 17.3 | 54 |
+| channel_ends | 4 | 14.4 | 15.5 | 59 |
+| powerdown | 1 | 10.1 | 10.1 | 10 |
+| thresholds | 34 | 7.6 | 13.0 | 320 |
+| vga_ac | 8 | 3.8 | 5.2 | 35 |
+| wakeup | 4 | 24.8 | 27.6 | 105 |
+| all | 59 | | | 584 |
 
 | Bench (signoff/arcif_flash.toml) | Runs | Shortest (min) | Longest (min) | In all (min) |
 |---|---|---|---|---|
-| thresholds | 4 | 12.4 | 14.5 | 54 |
+| thresholds | 4 | 8.8 | 10.4 | 39 |
 
 Against the budgets of the architecture (a threshold sample 2 minutes, a channel run 3, a wake-up
-run 5), every whole-channel run on the extracted array in that run is 4.8 to 8.7 times over, and a
-threshold sample 4.0 to 9.7 times.
+run 5), every whole-channel run on the extracted array in that run is 3.8 to 5.8 times over, and a
+threshold sample 3.8 to 6.5 times.
