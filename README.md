@@ -222,15 +222,15 @@ of wall time and 17050 s of simulation CPU (bash's time around `signoff run`), a
 signoff/arcif_flash.toml 296 s of wall time and 712 s of CPU in the same minutes. The same decks
 took 35172 s (82a2bae, 4607 s of CI) and 47275 s (6c9478c, 6159 s of CI, 86% of the 7200 s that CI
 is given) of CPU for signoff/arcif.toml on a machine whose processors read "Intel Xeon Processor @
-2.00GHz", hours apart, and 27360 s (50d0e1f) and 41144 s (bdb2250) before that. This run was made on
-another kind of processor, the likely cause of most of the difference, but no deck was timed alone
-on both machines to show it; what made the two runs on the Xeon machine differ was not found. The
-30-minute aim is missed, and CI on 2 cores was not measured; both stand in signoff/pending. The
-tables below give the wall time of each run in the CI run of 0de2c75, from its run folders (`python3
-sweeps/run_times.py build/signoff/NAME/spec`). Each run is one ngspice thread. For the first 4.5
-minutes both configurations shared the 8 cores, so 12 runs were live at once. The runs of those
-minutes (the wake-up runs, channel at tt, power-down, the first two threshold samples and the four
-runs of the flash) therefore read longer than their CPU; after that, 8 ran at once.
+2.00GHz", hours apart. This run was made on another kind of processor, the likely cause of most of
+the difference, but no deck was timed alone on both machines to show it; what made the two runs on
+the Xeon machine differ was not found. The 30-minute aim is missed, and CI on 2 cores was not
+measured; both stand in signoff/pending. The tables below give the wall time of each run in the CI
+run of 0de2c75, from its run folders (`python3 sweeps/run_times.py build/signoff/NAME/spec`). Each
+run is one ngspice thread. For the first 4.5 minutes both configurations shared the 8 cores, so 12
+runs were live at once. The runs of those minutes (the wake-up runs, channel at tt, power-down, the
+first two threshold samples and the four runs of the flash) therefore read longer than their CPU;
+after that, 8 ran at once.
 
 | Bench (signoff/arcif.toml) | Runs | Shortest (min) | Longest (min) | In all (min) |
 |---|---|---|---|---|
