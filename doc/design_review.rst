@@ -164,9 +164,9 @@ The table lists every finding in the order it was raised.
      - medium
      - Bisection thresholds, coarse maximum steps, short fault benches.
      - CI wall time printed by .ci/run and recorded in the README
-     - 8 cores yes, 2241 s in the clean-clone run of 0de2c75 (AMD EPYC; 4607 s and 6159 s in those
-       of 82a2bae and 6c9478c on an Intel Xeon at 2.00 GHz), over the 30-minute aim; 2 cores not
-       measured (both in signoff/pending)
+     - 8 cores yes, 2664 s and 2241 s in the clean-clone runs of f016871 and 0de2c75 (AMD EPYC;
+       4607 s and 6159 s in those of 82a2bae and 6c9478c on an Intel Xeon at 2.00 GHz), over the
+       30-minute aim; 2 cores not measured (both in signoff/pending)
    * - R22
      - A +-31 mV DAC covers 2 to 4 sigma of the stage-1 offset and no upstream offset.
      - low

@@ -24,15 +24,15 @@ code in VDDD registers, and delivers valid codes within 1 us of waking.
 
 ## 1. Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 0de2c75 on 2026-12-22, 8 cores,
-empty HOME. The runs of 82a2bae and 6c9478c on 2026-12-21 gave the same figures. The comparator
-array, its ladder and tap capacitors are simulated from the capacitance extraction of the drawn
-flash; the VGA, the bias, the clock and switch buffers are schematics. The signoff tool marks a row
-"on the schematic" whenever any block in the run is a schematic, so its Status column reads so for
-every row. The main table is `build/signoff/arcif/spec/table.md` as `signoff run signoff/arcif.toml`
-wrote it, copied unchanged. "Where" names the corner (or mismatch sample) of the worst value; Least
-and Greatest span the corners. Every row that is missed or not measured stands in signoff/pending
-with its figure.
+Every figure below comes from `.ci/run` on a clean clone of commit f016871 on 2026-12-22, 8 cores,
+empty HOME. The runs of 0de2c75 on 2026-12-22 and of 82a2bae and 6c9478c on 2026-12-21 gave the same
+figures. The comparator array, its ladder and tap capacitors are simulated from the capacitance
+extraction of the drawn flash; the VGA, the bias, the clock and switch buffers are schematics. The
+signoff tool marks a row "on the schematic" whenever any block in the run is a schematic, so its
+Status column reads so for every row. The main table is `build/signoff/arcif/spec/table.md` as
+`signoff run signoff/arcif.toml` wrote it, copied unchanged. "Where" names the corner (or mismatch
+sample) of the worst value; Least and Greatest span the corners. Every row that is missed or not
+measured stands in signoff/pending with its figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ project's sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF O
 means that everything failing stands in signoff/pending.
 
 Two commands set up and run it on a fresh machine. The first installs the Python packages, builds
-the AGC for d_cosim and runs the whole channel at typical on the drawn array (7.6 minutes of wall
+the AGC for d_cosim and runs the whole channel at typical on the drawn array (9.3 minutes of wall
 time in the CI run of section 1, after drawing the flash, while 12 runs shared 8 cores, and 17
 minutes in the run of 82a2bae on the Xeon machine of section 6); the second installs the packages,
 lints the RTL and runs the tests of the measurement package:
@@ -216,37 +216,38 @@ the default on the extracted array (`signoff sim` and plain ngspice runs, 2026-1
 moved thresholds by up to 0.84 mV and the kick from 19.1 to 18.1 mV, and channel at tt and
 channel_ends at ff_hot gave the same exact shares, code errors and codes (doc/failures.md, 54).
 
-CI time: `.ci/run` on a clean clone of 0de2c75 took 2241 s on 8 cores, on a machine whose processors
-read "AMD EPYC". The two configurations ran at once: the sign-off of signoff/arcif.toml took 2209 s
-of wall time and 17050 s of simulation CPU (bash's time around `signoff run`), and that of
-signoff/arcif_flash.toml 296 s of wall time and 712 s of CPU in the same minutes. The same decks
-took 35172 s (82a2bae, 4607 s of CI) and 47275 s (6c9478c, 6159 s of CI, 86% of the 7200 s that CI
-is given) of CPU for signoff/arcif.toml on a machine whose processors read "Intel Xeon Processor @
-2.00GHz", hours apart. This run was made on another kind of processor, the likely cause of most of
-the difference, but no deck was timed alone on both machines to show it; what made the two runs on
-the Xeon machine differ was not found. The 30-minute aim is missed, and CI on 2 cores was not
-measured; both stand in signoff/pending. The tables below give the wall time of each run in the CI
-run of 0de2c75, from its run folders (`python3 sweeps/run_times.py build/signoff/NAME/spec`). Each
-run is one ngspice thread. For the first 4.5 minutes both configurations shared the 8 cores, so 12
-runs were live at once. The runs of those minutes (the wake-up runs, channel at tt, power-down, the
-first two threshold samples and the four runs of the flash) therefore read longer than their CPU;
-after that, 8 ran at once.
+CI time: `.ci/run` on a clean clone of f016871 took 2664 s on 8 cores, on a machine whose processors
+read "AMD EPYC". The two configurations ran at once: the sign-off of signoff/arcif.toml took 2635 s
+of wall time and 20440 s of simulation CPU (bash's time around `signoff run`), and that of
+signoff/arcif_flash.toml 350 s of wall time and 837 s of CPU in the same minutes. On the same
+machine, an hour before, the clean-clone run of 0de2c75, whose decks are the same, took 2241 s of CI
+and 17050 s of CPU for signoff/arcif.toml. On a machine whose processors read "Intel Xeon Processor
+@ 2.00GHz" the same decks took 35172 s (82a2bae, 4607 s of CI) and 47275 s (6c9478c, 6159 s of CI,
+86% of the 7200 s that CI is given), hours apart. The runs on the AMD machine took about half the
+CPU of those on the Xeon machine, but no deck was timed alone on both to show how much of that is
+the processor, and what made runs on one machine differ by 20 to 35% was not found. The 30-minute
+aim is missed, and CI on 2 cores was not measured; both stand in signoff/pending. The tables below
+give the wall time of each run in the CI run of f016871, from its run folders (`python3
+sweeps/run_times.py build/signoff/NAME/spec`). Each run is one ngspice thread. For the first 5.3
+minutes both configurations shared the 8 cores, so 12 runs were live at once. The runs of those
+minutes (the wake-up runs, channel at tt, power-down, the first two threshold samples and the four
+runs of the flash) therefore read longer than their CPU; after that, 8 ran at once.
 
 | Bench (signoff/arcif.toml) | Runs | Shortest (min) | Longest (min) | In all (min) |
 |---|---|---|---|---|
 | bias | 4 | 0.1 | 0.2 | 1 |
-| channel | 4 | 6.8 | 7.6 | 29 |
-| channel_ends | 4 | 8.2 | 8.9 | 34 |
-| powerdown | 1 | 4.0 | 4.0 | 4 |
-| thresholds | 34 | 3.3 | 5.7 | 155 |
-| vga_ac | 8 | 1.9 | 2.5 | 18 |
-| wakeup | 4 | 10.4 | 11.0 | 43 |
-| all | 59 | | | 284 |
+| channel | 4 | 7.3 | 9.3 | 32 |
+| channel_ends | 4 | 8.5 | 9.9 | 37 |
+| powerdown | 1 | 5.3 | 5.3 | 5 |
+| thresholds | 34 | 4.0 | 7.0 | 188 |
+| vga_ac | 8 | 2.1 | 2.8 | 20 |
+| wakeup | 4 | 14.1 | 14.6 | 58 |
+| all | 59 | | | 341 |
 
 | Bench (signoff/arcif_flash.toml) | Runs | Shortest (min) | Longest (min) | In all (min) |
 |---|---|---|---|---|
-| thresholds | 4 | 4.1 | 4.5 | 17 |
+| thresholds | 4 | 4.2 | 5.2 | 19 |
 
 Against the budgets of the architecture (a threshold sample 2 minutes, a channel run 3, a wake-up
-run 5, power-down 2), every whole-channel run on the extracted array in that run is 2.0 to 3.0 times
-over, and a threshold sample 1.7 to 2.9 times.
+run 5, power-down 2), every whole-channel run on the extracted array in that run is 2.4 to 3.3 times
+over, and a threshold sample 2.0 to 3.5 times.
